@@ -1,17 +1,28 @@
-# jinpeak-rx build: netlists of the xschem leaves, the cosim library, and the test run.
+# jinpeak-rx: netlists of the xschem leaves, the cosimulation library of the logic,
+# the typical-corner figures, and the tests with sign-off.
+#
+#   make          netlists, cosim library, then every bench at tt (no mismatch) via signoff sim
+#   make test     pytest of the measurement code, then `signoff run signoff/rx.toml`,
+#                 then the pending list
+#   make logic    the Icarus reset test of sar_cal (bench `logic`)
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES := tia_pair gain_stage bias offset_dac strongarm
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
+PY := build/venv/bin/python
+PYTHON_SYS ?= /usr/bin/python3
+BENCHES := ac psrr noise tia_loop dac cal
+COSIM := build/cosim/sar_cal_cosim.so
+RTL := rtl/sar_cal.sv rtl/sar_cal_cosim.sv
 
-.PHONY: all netlists
-all: netlists
+.PHONY: all netlists cosim venv typical test logic clean
+all: netlists cosim venv typical
 
 netlists: $(NETLISTS)
 
 # xschem netlists one leaf as a .subckt whose ports follow the leaf's symbol.
-# A device whose symbol is not found is written as 'IS MISSING': that fails the build.
+# A device whose symbol is not found is written 'IS MISSING': that fails the build.
 build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/nmos_lv.sym xschem/pmos_lv.sym
 	@mkdir -p build/netlist $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
@@ -19,3 +30,38 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/nmos_lv.sym xschem/pmos_
 	  -o $(CURDIR)/build/netlist -N $*.spice $< >/dev/null
 	@test -s $@ || { echo "no netlist for $*"; exit 1; }
 	@! grep -n "IS MISSING" $@ || { rm -f $@; exit 1; }
+
+# sar_cal for ngspice's d_cosim, compiled by Verilator through ngspice's vlnggen script,
+# which names the library after the first .v file it is given.
+cosim: $(COSIM)
+$(COSIM): $(RTL)
+	@rm -rf build/cosim && mkdir -p build/cosim
+	ln -s ../../rtl/sar_cal_cosim.sv build/cosim/sar_cal_cosim.v
+	cd build/cosim && ngspice vlnggen -- --top-module sar_cal_cosim sar_cal_cosim.v ../../rtl/sar_cal.sv > vlnggen.log 2>&1 \
+	  || { tail -20 vlnggen.log; exit 1; }
+	@test -s $@ || { tail -20 build/cosim/vlnggen.log; echo "no $@"; exit 1; }
+
+# Python for the measurement code and the tests (numpy, scipy, pytest, matplotlib).
+venv: $(PY)
+$(PY): requirements.txt
+	$(PYTHON_SYS) -m venv build/venv
+	$(PY) -m pip install -q -r requirements.txt
+	@touch $@
+
+# Every bench once at the typical corner, without mismatch.
+typical: netlists cosim venv
+	@for b in $(BENCHES); do signoff sim signoff/rx.toml $$b --corner tt --samples 0 | grep -E "^$$b tt:" || exit 1; done
+
+# The Icarus reset test of the logic: prints its failing checks and "failures = N".
+logic:
+	@mkdir -p build/logic
+	@iverilog -g2012 -Wall -o build/logic/sar_cal_tb benches/logic/sar_cal_tb.sv rtl/sar_cal.sv
+	@vvp -n build/logic/sar_cal_tb | grep -v '\$$finish'
+
+test: netlists cosim venv
+	$(PY) -m pytest -q tests
+	signoff run signoff/rx.toml; status=$$?; \
+	  echo "---- signoff/pending: what is not met or not built yet ----"; cat signoff/pending; exit $$status
+
+clean:
+	rm -rf build

@@ -4,7 +4,7 @@
 Block decks (benches/blocks/*.sp) are the designers' own benches for one leaf.
 This runner writes the same kind of header that signoff writes for its runs
 (kit model sections of the corner, .temp, .param vdd and the corner's params
-from signoff/rx.limits.toml), appends every netlist in build/netlist, and runs
+from signoff/rx.limits.toml), includes the netlists in build/netlist of the leaves it names, and runs
 ngspice once, single-threaded, in build/blocks/DECK_CORNER[_sSEED]/.
 
     python3 benches/blocks/run.py benches/blocks/tia_pair.sp --corner tt
@@ -14,6 +14,7 @@ ngspice once, single-threaded, in build/blocks/DECK_CORNER[_sSEED]/.
 It exits non-zero when ngspice does.
 """
 import argparse
+import re
 import os
 import pathlib
 import subprocess
@@ -60,7 +61,9 @@ def main() -> int:
     run.mkdir(parents=True, exist_ok=True)
     text = deck.read_text().replace("$ROOT", str(ROOT))
     title, _, body = text.partition("\n")
-    cells = "".join(f".include {p}\n" for p in sorted((ROOT / "build/netlist").glob("*.spice")))
+    # include the leaf netlists that the deck instantiates (by subcircuit name)
+    cells = "".join(f".include {p}\n" for p in sorted((ROOT / "build/netlist").glob("*.spice"))
+                    if re.search(rf"\b{p.stem}\b", body))
     (run / "run.sp").write_text(title + "\n" + header(corners[a.corner], a.seed) + cells + body)
     r = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run, capture_output=True, text=True)
     (run / "run.log").write_text(r.stdout + r.stderr)

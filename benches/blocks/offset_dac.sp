@@ -1,0 +1,141 @@
+offset_dac block bench: DC transfer over the 32 codes, half step, 15->16 settling
+* Bench elements only outside the leaf: vb_dac comes from an ideal 8 uA into 8 diode-connected
+* DAC units (bias's reference at its contract size); idac_m and idac_r are held at 0.6 V (the TIA
+* inputs at tt) by ideal sources whose currents are the DAC's outputs.
+* Prints: lsb_ua, dnl_max_lsb, monotonic, half_ua, i_total_ua, settle_ns, and the unit headroom.
+
+Vdd vdd 0 {vdd}
+Iref vb_dac 0 8u
+XB1 vb_dac vb_dac vdd vdd sg13_lv_pmos w=1u l=4u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XB2 vb_dac vb_dac vdd vdd sg13_lv_pmos w=1u l=4u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XB3 vb_dac vb_dac vdd vdd sg13_lv_pmos w=1u l=4u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XB4 vb_dac vb_dac vdd vdd sg13_lv_pmos w=1u l=4u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XB5 vb_dac vb_dac vdd vdd sg13_lv_pmos w=1u l=4u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XB6 vb_dac vb_dac vdd vdd sg13_lv_pmos w=1u l=4u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XB7 vb_dac vb_dac vdd vdd sg13_lv_pmos w=1u l=4u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XB8 vb_dac vb_dac vdd vdd sg13_lv_pmos w=1u l=4u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+Vm idac_m 0 {vout}
+Vr idac_r 0 {vout}
+.param vout=0.6
+
+* code and half: DC values set by the .control loop; the PWL is the 15 -> 16 step (100 ps edges)
+V4 code4 0 dc 0 pwl(0 0 10n 0 10.1n {vdd})
+V3 code3 0 dc 0 pwl(0 {vdd} 10n {vdd} 10.1n 0)
+V2 code2 0 dc 0 pwl(0 {vdd} 10n {vdd} 10.1n 0)
+V1 code1 0 dc 0 pwl(0 {vdd} 10n {vdd} 10.1n 0)
+V0 code0 0 dc 0 pwl(0 {vdd} 10n {vdd} 10.1n 0)
+Vh half 0 dc 0
+
+Xdac code4 code3 code2 code1 code0 half vb_dac idac_m idac_r vdd vss offset_dac
+Vss vss 0 0
+
+.options method=gear reltol=1e-4
+
+.control
+pre_osdi /opt/pdk/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi
+set num_threads=1
+setplot const
+let vh = 1.0 * @vdd[dc]
+let dv = vector(32)
+let it = vector(32)
+let dv16h = 0
+let vsd_min = 0
+let settle = 0
+let c = 0
+while c lt 32
+  let b4 = vh * (floor(c/16) - 2*floor(c/32))
+  let b3 = vh * (floor(c/8) - 2*floor(c/16))
+  let b2 = vh * (floor(c/4) - 2*floor(c/8))
+  let b1 = vh * (floor(c/2) - 2*floor(c/4))
+  let b0 = vh * (c - 2*floor(c/2))
+  alter @v4[dc] = $&b4
+  alter @v3[dc] = $&b3
+  alter @v2[dc] = $&b2
+  alter @v1[dc] = $&b1
+  alter @v0[dc] = $&b0
+  op
+  let const.dv[c] = 1e6 * (i(vr) - i(vm))
+  let const.it[c] = 1e6 * (i(vr) + i(vm))
+  if c = 16
+    let vn = v(xdac.n4)
+    if v(xdac.n3) gt vn
+      let vn = v(xdac.n3)
+    end
+    if v(xdac.n2) gt vn
+      let vn = v(xdac.n2)
+    end
+    if v(xdac.n1) gt vn
+      let vn = v(xdac.n1)
+    end
+    if v(xdac.n0) gt vn
+      let vn = v(xdac.n0)
+    end
+    let const.vsd_min = vh - vn
+  end
+  destroy op1
+  let c = c + 1
+end
+* half: code 16 with half = 1
+alter @v4[dc] = $&vh
+alter @v3[dc] = 0
+alter @v2[dc] = 0
+alter @v1[dc] = 0
+alter @v0[dc] = 0
+alter @vh[dc] = $&vh
+op
+let const.dv16h = 1e6 * (i(vr) - i(vm))
+destroy op1
+alter @vh[dc] = 0
+setplot const
+
+let lsb = (dv[24] - dv[8]) / 16 / 2
+let step = vector(31)
+let k = 0
+while k lt 31
+  let step[k] = (dv[k+1] - dv[k]) / 2
+  let k = k + 1
+end
+let dnl = step / lsb - 1
+let dnl_max = maximum(abs(dnl))
+let mono = 1
+if minimum(step) le 0
+  let mono = 0
+end
+let half_ua = (dv16h - dv[16]) / 2
+let itot = maximum(it) - minimum(it)
+
+* settling of I(idac_r)-I(idac_m) after the 15 -> 16 step at 10 ns (the transient's operating
+* point takes the dc values: set them to code 15, the PWL's start)
+alter @v4[dc] = 0
+alter @v3[dc] = $&vh
+alter @v2[dc] = $&vh
+alter @v1[dc] = $&vh
+alter @v0[dc] = $&vh
+tran 5p 210n
+let d = 1e6 * (i(vr) - i(vm))
+let dstep = dv[16] - dv[15]
+let bad = abs(d - dv[16]) gt 0.01 * abs(dstep)
+let tlast = maximum(bad * time)
+let const.settle = (tlast - 10.05e-9) * 1e9
+setplot const
+
+echo "* code  Idiff_uA  Itotal_uA"
+let c = 0
+while c lt 32
+  let x1 = dv[c]
+  let x2 = it[c]
+  echo "* $&c $&x1 $&x2"
+  let c = c + 1
+end
+echo "lsb_ua = $&lsb"
+echo "dnl_max_lsb = $&dnl_max"
+echo "monotonic = $&mono"
+echo "half_ua = $&half_ua"
+echo "i_total_ua = $&itot"
+let itm = mean(it)
+echo "i_total_mean_ua = $&itm"
+echo "settle_ns = $&settle"
+echo "unit_vsd_min_v = $&vsd_min"
+.endc
+.end

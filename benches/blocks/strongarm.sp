@@ -1,0 +1,144 @@
+strongarm block bench: decision time, +/-1 mV decisions, kickback, supply current, input offset
+* Bench elements outside the leaf: each input is driven from an ideal source through 1 kOhm with
+* 250 fF at the pin (the channel output and its sampler load); CM 0.6 V; 20 MHz clock 0/vdd, 100 ps
+* edges, high first (reset), falling at 25 ns + k*50 ns; cmp_en = 1.
+* Part A: differential input alternating +1 mV, -1 mV, ... (changed at 30 ns + k*50 ns, i.e. after
+*   each decision, 45 ns before the next), 8 decisions: ok, t_decide_ns, kickback_mv, i_avg_ua.
+* Part B: cmp_en = 0 with the clock running: i_idle_ua and a check that cmp holds.
+* Part C: input offset by a 14-step binary search of a DC input (one decision a run).
+* Run with --seed N for one mismatch sample (offset_mv is then that sample's offset).
+
+Vdd vdd 0 {vdd}
+Vclk clk 0 pulse({vdd} 0 25n 100p 100p 24.9n 50n)
+Ven cmp_en 0 {vdd}
+.param vcm=0.6
+
+Vcm cm 0 {vcm}
+Vd dp 0 pwl(0 0.5m 30n 0.5m 30.1n -0.5m 80n -0.5m 80.1n 0.5m 130n 0.5m 130.1n -0.5m
++ 180n -0.5m 180.1n 0.5m 230n 0.5m 230.1n -0.5m 280n -0.5m 280.1n 0.5m 330n 0.5m 330.1n -0.5m)
+Ep sp1 cm dp 0 1
+En sn1 cm dp 0 -1
+Vtp srcp sp1 dc 0
+Vtn srcn sn1 dc 0
+Rsp srcp inp 1k
+Rsn srcn inn 1k
+Csp inp 0 250f
+Csn inn 0 250f
+
+Xsa inp inn clk cmp_en cmp vdd vss strongarm
+Vss vss 0 0
+
+.options method=gear reltol=1e-4
+
+.control
+pre_osdi /opt/pdk/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi
+pre_osdi /opt/pdk/ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi
+set num_threads=1
+setplot const
+let vh = 1.0 * @vdd[dc]
+let ok = 1
+let tdmax = 0
+let kick = 0
+let kickd = 0
+let tau = 0
+let iavg = 0
+let iidle = 0
+let holdok = 1
+let offs = 0
+
+* ---- Part A: 8 decisions, +1 mV first ----
+save clk cmp inp inn srcp srcn vdd#branch xsa.gp xsa.gn
+tran 5p 400n
+let k = 1
+while k le 8
+  let tf = 25.05e-9 + 50e-9 * (k - 1)
+  let inwin = (time gt tf) * (time lt tf + 20e-9)
+  if (k - 2 * floor(k / 2)) eq 1
+    let hit = inwin * (v(cmp) gt 0.9 * vh)
+  else
+    let hit = inwin * (v(cmp) lt 0.1 * vh)
+  end
+  let tt = time + (1 - hit)
+  let td = vecmin(tt) - tf
+  if td gt 20e-9
+    let const.ok = 0
+  else
+    if k ge 2
+      if td gt const.tdmax
+        let const.tdmax = td
+      end
+    end
+  end
+  let k = k + 1
+end
+* kickback: the pin's departure from its source, outside 3 ns after each source step
+let quiet = (time gt 5n) * ((time - 30e-9 - 50e-9 * floor((time - 30e-9) / 50e-9)) gt 3e-9)
+let dk = quiet * abs(v(inp) - v(srcp))
+let dk2 = quiet * abs(v(inn) - v(srcn))
+let const.kick = 1e3 * vecmax(vecmax(dk) + 0 * dk2)
+if vecmax(dk2) gt vecmax(dk)
+  let const.kick = 1e3 * vecmax(dk2)
+end
+let dkd = quiet * abs(v(inp) - v(inn) - v(srcp) + v(srcn))
+let const.kickd = 1e3 * vecmax(dkd)
+* isolation time constant with the pair's gate capacitance on (clk low, decided): the
+* differential gate voltage after the 2 mV input step at 30 ns
+let gd = v(xsa.gp) - v(xsa.gn)
+let w0 = (time ge 30e-9)
+let d0 = vecmax(gd * (time le 30e-9) * (time gt 29.9e-9)) + vecmin(gd * (time le 30e-9) * (time gt 29.9e-9))
+let target = d0 + 0.632 * (-1e-3 - d0)
+let hit = (time gt 30.05e-9) * (time lt 50e-9) * (gd lt target)
+let const.tau = (vecmin(time + (1 - hit)) - 30.05e-9) * 1e9
+meas tran iav avg i(vdd) from=50n to=400n
+let const.iavg = -1e6 * iav
+destroy tran1
+
+* ---- Part B: idle (cmp_en = 0), clock running ----
+alter @ven[dc] = 0
+tran 5p 200n
+let c0 = v(cmp)[0]
+let dc = abs(v(cmp) - c0)
+if vecmax(dc) gt 0.1 * vh
+  let const.holdok = 0
+end
+meas tran iid avg i(vdd) from=50n to=200n
+let const.iidle = -1e6 * iid
+destroy tran1
+alter @ven[dc] = $&vh
+
+* ---- Part C: offset search, DC differential input x, one decision at 25 ns ----
+alter @ep[gain] = 0
+alter @en[gain] = 0
+let lo = -10e-3
+let hi = 10e-3
+let n = 0
+while n lt 14
+  let x = (lo + hi) / 2
+  let xh = x / 2
+  let xhn = -x / 2
+  alter @vtp[dc] = $&xh
+  alter @vtn[dc] = $&xhn
+  tran 10p 45n
+  let cl = v(cmp)[length(time) - 1]
+  if cl gt 0.5 * vh
+    let hi = x
+  else
+    let lo = x
+  end
+  destroy tran1
+  let n = n + 1
+end
+let const.offs = 1e3 * (lo + hi) / 2
+setplot const
+let tdns = tdmax * 1e9
+echo "t_decide_ns = $&tdns"
+echo "ok = $&ok"
+echo "kickback_mv = $&kick"
+echo "kickback_diff_mv = $&kickd"
+echo "tau_iso_ns = $&tau"
+echo "i_avg_ua = $&iavg"
+echo "i_idle_ua = $&iidle"
+echo "idle_hold_ok = $&holdok"
+echo "offset_mv = $&offs"
+.endc
+.end

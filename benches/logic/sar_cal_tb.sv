@@ -1,0 +1,130 @@
+// Icarus reset test of sar_cal (row logic_reset): a behavioural channel and
+// comparator with known offsets, checking the final code, the timing of R5,
+// reset held and released, and a reset during a search.
+// Prints one line for each failing check and, last, "failures = N".
+`timescale 1ns / 1ps
+module sar_cal_tb;
+  localparam real STEP = 5.0;          // mV per code at the differential output
+  localparam real TAU  = 10.0;         // ns, settling of Vdiff after a code change
+
+  logic clk = 1'b0, rst_n = 1'b0, cmp = 1'b0;
+  logic [4:0] code;
+  logic half, cmp_en, done;
+  sar_cal dut (.clk, .rst_n, .cmp, .code, .half, .cmp_en, .done);
+
+  // 20 MHz, rising edges at 25 ns + k * 50 ns.
+  always #25 clk = ~clk;
+
+  // Behavioural channel: Vdiff(code, half) = v16 + (code - 16) * STEP - half * STEP / 2,
+  // reached exponentially (TAU) after each change of code or half.
+  real v16 = 0.0, vdiff = 0.0, target;
+  always @* target = v16 + (real'(code) - 16.0) * STEP - (half ? STEP / 2.0 : 0.0);
+  always #1 vdiff = vdiff + (target - vdiff) * (1.0 - $exp(-1.0 / TAU));
+
+  // Comparator: fires on the falling clock edge while cmp_en is high; holds otherwise.
+  int fires_without_half = 0;
+  always @(negedge clk) if (cmp_en) begin
+    cmp <= (vdiff > 0.0);
+    if (!half) fires_without_half++;
+  end
+
+  int failures = 0;
+  task automatic fail(input string what);
+    failures++;
+    $display("FAIL %s", what);
+  endtask
+
+  // Rising edges counted from the release of rst_n.
+  int edges = 0;
+  always @(posedge clk) edges++;
+
+  // Expected final code: the highest code whose Vdiff lies below +1/2 LSB, else 0.
+  function automatic int expected_code(input real v);
+    int best = 0;
+    for (int c = 0; c < 32; c++)
+      if (v + (c - 16) * STEP < STEP / 2.0) best = c;
+    return best;
+  endfunction
+
+  task automatic check_reset_state(input string when);
+    if (code !== 5'd16 || half !== 1'b0 || cmp_en !== 1'b0 || done !== 1'b0)
+      fail($sformatf("%s: reset state code=%0d half=%b cmp_en=%b done=%b", when, code, half, cmp_en, done));
+  endtask
+
+  // One calibration from a release: returns the edge count at done.
+  task automatic run_search(input real v, input string tag);
+    int e0, at_done, exp_code, c_final;
+    real residual;
+    v16 = v;
+    fires_without_half = 0;
+    @(negedge clk); #5;                  // release away from a rising edge
+    rst_n = 1'b1;
+    e0 = edges;
+    fork
+      begin wait (done === 1'b1); end
+      begin repeat (64) @(posedge clk); end
+    join_any
+    disable fork;
+    if (done !== 1'b1) begin
+      fail($sformatf("%s: done not raised within 64 cycles", tag));
+      return;
+    end
+    at_done = edges - e0;
+    if (at_done != 18) fail($sformatf("%s: done after %0d rising edges, expected 18", tag, at_done));
+    if (cmp_en !== 1'b0) fail($sformatf("%s: cmp_en high after done", tag));
+    if (half !== 1'b0) fail($sformatf("%s: half high after done", tag));
+    if (fires_without_half != 0) fail($sformatf("%s: comparator fired %0d times without the half step", tag, fires_without_half));
+    exp_code = expected_code(v);
+    c_final = code;
+    if (c_final != exp_code) fail($sformatf("%s: v16=%0.2f mV final code %0d, expected %0d", tag, v, c_final, exp_code));
+    residual = v + (c_final - 16) * STEP;
+    if (exp_code > 0 && exp_code < 31 && (residual > STEP / 2.0 || residual < -STEP / 2.0))
+      fail($sformatf("%s: residual %0.2f mV beyond 1/2 LSB", tag, residual));
+    repeat (20) @(posedge clk);
+    if (code != c_final || done !== 1'b1 || cmp_en !== 1'b0) fail($sformatf("%s: code or flags moved after done", tag));
+  endtask
+
+  real offsets[$] = '{0.0, -2.0, 2.0, -2.4, 2.4, 2.6, -2.6, 7.4, -7.6, 12.0, -12.0, 30.0, -30.0,
+                      41.3, -47.9, 77.0, -77.0, 79.9, -80.1, 120.0, -120.0};
+  int n_checked = 0;
+
+  initial begin
+    // Reset held: the comparator input toggles, the outputs must not move.
+    repeat (10) begin
+      @(posedge clk); cmp = ~cmp; #1 check_reset_state("reset held");
+    end
+
+    foreach (offsets[i]) begin
+      rst_n = 1'b0; #3; check_reset_state("reset asserted");
+      repeat (3) @(posedge clk);
+      run_search(offsets[i], $sformatf("search %0d", i));
+      n_checked++;
+    end
+
+    // Reset during a search, at several points, asynchronously; then a clean search.
+    for (int k = 2; k <= 17; k += 3) begin
+      rst_n = 1'b0; #3;
+      repeat (2) @(posedge clk);
+      v16 = 23.0;
+      @(negedge clk); #5 rst_n = 1'b1;
+      repeat (k) @(posedge clk);
+      #7 rst_n = 1'b0;
+      #1 check_reset_state($sformatf("reset after %0d edges of a search", k));
+      repeat (4) @(posedge clk);
+      check_reset_state($sformatf("reset held after %0d edges of a search", k));
+      run_search(-18.0, $sformatf("search after reset at edge %0d", k));
+      n_checked++;
+    end
+
+    $display("searches checked = %0d", n_checked);
+    $display("failures = %0d", failures);
+    $finish;
+  end
+
+  initial begin
+    #200000;
+    $display("FAIL time-out");
+    $display("failures = %0d", failures + 1);
+    $finish;
+  end
+endmodule

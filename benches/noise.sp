@@ -1,0 +1,21 @@
+* noise: input-referred noise current of the calibrated channel, from .noise (row noise)
+.param acsig=1 acvdd=0
+.include $ROOT/spice/rx_channel.spice
+.include $ROOT/benches/common/channel.inc
+xrx vdd 0 ibias pd outp outn clk cmp_en cmp c4 c3 c2 c1 c0 half rx_channel
+.control
+set num_threads=1
+save outp outn
+.include $ROOT/benches/common/search.inc
+set wr_singlescale
+set wr_vecnames
+* |Zt(1 MHz)| for the referral, then the output noise density beyond 1 MHz..2 GHz (the integral stops at 2 GHz)
+ac lin 1 1e6 1e6
+let zt = v(outp) - v(outn)
+wrdata zt1.dat zt
+noise v(outp,outn) Isig dec 50 1e6 2.2e9
+* the analysis leaves the integrated plot current; the spectrum is the one before it
+setplot previous
+wrdata noise.dat onoise_spectrum
+.endc
+.end
