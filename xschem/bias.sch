@@ -31,24 +31,24 @@ C {lab_pin.sym} -20 300 0 0 {name=l10 lab=ibias}
 C {lab_pin.sym} 20 330 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 20 300 0 1 {name=l12 lab=vss}
 T {N2: 1.6/1 ng=1. 8 uA into the vb_dac diode} 60 290 0 0 0.15 0.15 {}
-C {nmos_lv.sym} 0 450 0 0 {name=N3 w=3.6u l=1u ng=1 m=1 as=1.224p ad=1.224p ps=7.88u pd=7.88u}
+C {nmos_lv.sym} 0 450 0 0 {name=N3 w=3u l=1u ng=1 m=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u}
 C {lab_pin.sym} 20 420 0 1 {name=l13 lab=vrep}
 C {lab_pin.sym} -20 450 0 0 {name=l14 lab=ibias}
 C {lab_pin.sym} 20 480 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 20 450 0 1 {name=l16 lab=vss}
-T {N3: 3.6/1 ng=1. 18 uA: with N4 and N5, 28 uA in MREP} 60 440 0 0 0.15 0.15 {}
-C {nmos_lv.sym} 0 600 0 0 {name=N4 w=1u l=1u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+T {N3: 3/1 ng=1. 15 uA: with N4 and N5, 35 uA in MREP} 60 440 0 0 0.15 0.15 {}
+C {nmos_lv.sym} 0 600 0 0 {name=N4 w=2u l=1u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
 C {lab_pin.sym} 20 570 0 1 {name=l17 lab=dt}
 C {lab_pin.sym} -20 600 0 0 {name=l18 lab=ibias}
 C {lab_pin.sym} 20 630 0 1 {name=l19 lab=vss}
 C {lab_pin.sym} 20 600 0 1 {name=l20 lab=vss}
-T {N4: 1/1 ng=1. 5 uA test current through the replica AI resistor: 16 mV, near the small-signal R} 60 590 0 0 0.15 0.15 {}
-C {nmos_lv.sym} 0 750 0 0 {name=N5 w=1u l=1u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+T {N4: 2/1 ng=1. 10 uA test current through the replica AI resistor: 32 mV, well above the OTA's offset} 60 590 0 0 0.15 0.15 {}
+C {nmos_lv.sym} 0 750 0 0 {name=N5 w=2u l=1u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
 C {lab_pin.sym} 20 720 0 1 {name=l21 lab=de}
 C {lab_pin.sym} -20 750 0 0 {name=l22 lab=ibias}
 C {lab_pin.sym} 20 780 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 20 750 0 1 {name=l24 lab=vss}
-T {N5: 1/1 ng=1. 5 uA through RREF (match of N4)} 60 740 0 0 0.15 0.15 {}
+T {N5: 2/1 ng=1. 10 uA through RREF (match of N4)} 60 740 0 0 0.15 0.15 {}
 C {nmos_lv.sym} 0 900 0 0 {name=N7 w=0.5u l=1u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
 C {lab_pin.sym} 20 870 0 1 {name=l25 lab=vb_bleed}
 C {lab_pin.sym} -20 900 0 0 {name=l26 lab=ibias}
@@ -186,19 +186,19 @@ C {sg13g2_pr/cap_cmim.sym} 1300 1650 0 0 {name=CB model=cap_cmim w=30e-6 l=30e-6
 C {lab_pin.sym} 1300 1620 0 1 {name=l109 lab=vdd}
 C {lab_pin.sym} 1300 1680 0 1 {name=l110 lab=vb_bleed}
 T {CB: cap_cmim 30x30 um. 1.35 pF decoupling to vdd} 1360 1640 0 0 0.15 0.15 {}
-T {vtune servo (R1). MREP: M_L replica at the target density (28 uA in 4/0.13) gives the output CM level vrep. The replica AI resistor (MT, one triode branch, with RBR = 2 x RB, i.e. half a side) and RREF (2 x 1.6 kOhm) carry 5 uA each; the OTA (PA/PB, NA/NB) drives vtune until both drops match: triodes || RB = 1.6 kOhm a side. Where the triode cannot get there with vtune at 0 V (ss_cold) vtune rests at 0 V.} 2000 720 0 0 0.2 0.2 {}
-C {pmos_lv.sym} 2000 900 0 0 {name=MREP w=4u l=0.13u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+T {vtune servo (R1). MREP: M_L replica at the target density (35 uA in 5/0.13) gives the output CM level vrep. The replica AI resistor (MT, one triode branch, with RBR = 2 x RB, i.e. half a side) and RREF (2 x 1.6 kOhm) carry 10 uA each; the OTA (PA/PB, NA/NB) drives vtune until both drops match: triodes || RB = 1.6 kOhm a side. Where the triode cannot get there with vtune at 0 V (ss_cold) vtune rests at 0 V.} 2000 720 0 0 0.2 0.2 {}
+C {pmos_lv.sym} 2000 900 0 0 {name=MREP w=5u l=0.13u ng=1 m=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u}
 C {lab_pin.sym} 2020 870 0 1 {name=l111 lab=vrep}
 C {lab_pin.sym} 1980 900 0 0 {name=l112 lab=vrep}
 C {lab_pin.sym} 2020 930 0 1 {name=l113 lab=vdd}
 C {lab_pin.sym} 2020 900 0 1 {name=l114 lab=vdd}
-T {MREP: 4/0.13 ng=1. M_L replica, 28 uA: 7 uA/um} 2060 890 0 0 0.15 0.15 {}
-C {pmos_lv.sym} 2000 1050 0 0 {name=MT w=5u l=0.13u ng=1 m=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u}
+T {MREP: 5/0.13 ng=1. M_L replica: one 5 um finger of M_L at 35 uA, 7 uA/um} 2060 890 0 0 0.15 0.15 {}
+C {pmos_lv.sym} 2000 1050 0 0 {name=MT w=1u l=0.5u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {lab_pin.sym} 2020 1020 0 1 {name=l115 lab=dt}
 C {lab_pin.sym} 1980 1050 0 0 {name=l116 lab=vtune}
 C {lab_pin.sym} 2020 1080 0 1 {name=l117 lab=vrep}
 C {lab_pin.sym} 2020 1050 0 1 {name=l118 lab=vrep}
-T {MT: 5/0.13 ng=1. copy of one triode branch} 2060 1040 0 0 0.15 0.15 {}
+T {MT: 1/0.5 ng=1. copy of one triode branch} 2060 1040 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 2000 1200 0 0 {name=RBR w=1e-6 l=15.98e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2000 1170 0 1 {name=l119 lab=vrep}
 C {lab_pin.sym} 2000 1230 0 1 {name=l120 lab=dt}
@@ -213,30 +213,30 @@ C {lab_pin.sym} 1980 1500 0 0 {name=l124 lab=vb_dac}
 C {lab_pin.sym} 2020 1530 0 1 {name=l125 lab=vdd}
 C {lab_pin.sym} 2020 1500 0 1 {name=l126 lab=vdd}
 T {PT: 2/4 ng=1. OTA tail, 2 uA off the DAC unit line} 2060 1490 0 0 0.15 0.15 {}
-C {pmos_lv.sym} 2000 1650 0 0 {name=PA w=4u l=1u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+C {pmos_lv.sym} 2000 1650 0 0 {name=PA w=4u l=4u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u}
 C {lab_pin.sym} 2020 1620 0 1 {name=l127 lab=oa}
 C {lab_pin.sym} 1980 1650 0 0 {name=l128 lab=dt}
 C {lab_pin.sym} 2020 1680 0 1 {name=l129 lab=tl}
 C {lab_pin.sym} 2020 1650 0 1 {name=l130 lab=tl}
-T {PA: 4/1 ng=1. OTA pair in weak inversion (headroom at ss_cold)} 2060 1640 0 0 0.15 0.15 {}
-C {pmos_lv.sym} 2000 1800 0 0 {name=PB w=4u l=1u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+T {PA: 4/4 ng=1. OTA pair in weak inversion (headroom at ss_cold); L=4 for low systematic offset} 2060 1640 0 0 0.15 0.15 {}
+C {pmos_lv.sym} 2000 1800 0 0 {name=PB w=4u l=4u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u}
 C {lab_pin.sym} 2020 1770 0 1 {name=l131 lab=vtune}
 C {lab_pin.sym} 1980 1800 0 0 {name=l132 lab=de}
 C {lab_pin.sym} 2020 1830 0 1 {name=l133 lab=tl}
 C {lab_pin.sym} 2020 1800 0 1 {name=l134 lab=tl}
-T {PB: 4/1 ng=1. match of PA} 2060 1790 0 0 0.15 0.15 {}
-C {nmos_lv.sym} 2600 1650 0 0 {name=NA w=1u l=2u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+T {PB: 4/4 ng=1. match of PA} 2060 1790 0 0 0.15 0.15 {}
+C {nmos_lv.sym} 2600 1650 0 0 {name=NA w=1u l=8u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {lab_pin.sym} 2620 1620 0 1 {name=l135 lab=oa}
 C {lab_pin.sym} 2580 1650 0 0 {name=l136 lab=oa}
 C {lab_pin.sym} 2620 1680 0 1 {name=l137 lab=vss}
 C {lab_pin.sym} 2620 1650 0 1 {name=l138 lab=vss}
-T {NA: 1/2 ng=1. OTA mirror diode} 2660 1640 0 0 0.15 0.15 {}
-C {nmos_lv.sym} 2600 1800 0 0 {name=NB w=1u l=2u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+T {NA: 1/8 ng=1. OTA mirror diode} 2660 1640 0 0 0.15 0.15 {}
+C {nmos_lv.sym} 2600 1800 0 0 {name=NB w=1u l=8u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {lab_pin.sym} 2620 1770 0 1 {name=l139 lab=vtune}
 C {lab_pin.sym} 2580 1800 0 0 {name=l140 lab=oa}
 C {lab_pin.sym} 2620 1830 0 1 {name=l141 lab=vss}
 C {lab_pin.sym} 2620 1800 0 1 {name=l142 lab=vss}
-T {NB: 1/2 ng=1. OTA output: pulls vtune to 0 V} 2660 1790 0 0 0.15 0.15 {}
+T {NB: 1/8 ng=1. OTA output: pulls vtune to 0 V} 2660 1790 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 2600 1950 0 0 {name=CT model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2600 1920 0 1 {name=l143 lab=vdd}
 C {lab_pin.sym} 2600 1980 0 1 {name=l144 lab=vtune}

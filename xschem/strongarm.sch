@@ -15,11 +15,11 @@ C {ipin.sym} -600 -460 0 0 {name=p4 lab=cmp_en}
 C {opin.sym} -600 -430 0 0 {name=p5 lab=cmp}
 C {iopin.sym} -600 -400 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -600 -370 0 0 {name=p7 lab=vss}
-C {sg13g2_pr/rppd.sym} -300 -300 0 0 {name=RIP w=0.5e-6 l=28e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -300 -300 0 0 {name=RIP w=0.5e-6 l=24e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -300 -330 0 1 {name=l1 lab=inp}
 C {lab_pin.sym} -300 -270 0 1 {name=l2 lab=gp}
-T {RIP: 0.5/28 um: ~14.5 kOhm; with CGP and the pair's gate (~0.55 pF) tau ~8 ns (<= 10 ns)} -260 -320 0 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} -300 -100 0 0 {name=RIN w=0.5e-6 l=28e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {RIP: 0.5/24 um: ~12.5 kOhm; with CGP and the pair gate (~0.75 pF on) tau ~9 ns (<= 10 ns)} -260 -320 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} -300 -100 0 0 {name=RIN w=0.5e-6 l=24e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -300 -130 0 1 {name=l3 lab=inn}
 C {lab_pin.sym} -300 -70 0 1 {name=l4 lab=gn}
 T {RIN: equal to RIP} -260 -120 0 0 0 0.15 0.15 {}

@@ -55,7 +55,7 @@ pre_osdi /opt/pdk/ihp-sg13g2/libs.tech/ngspice/osdi/psp103_nqs.osdi
 pre_osdi /opt/pdk/ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi
 set num_threads=1
 option reltol=1e-4
-save all @n.xgs.xmt_n0.nsg13_lv_pmos[gds] @n.xgs.xmt_n1.nsg13_lv_pmos[gds] @n.xgs.xmin_p.nsg13_lv_nmos[ids] @n.xgs.xmin_n.nsg13_lv_nmos[ids] @n.xgs.xml_p.nsg13_lv_pmos[ids] @n.xgs.xml_n.nsg13_lv_pmos[ids] @n.xgs.xmb_p.nsg13_lv_pmos[ids] @n.xgs.xmb_n.nsg13_lv_pmos[ids] @n.xgs.xmin_p.nsg13_lv_nmos[vds] @n.xgs.xmin_n.nsg13_lv_nmos[vds] @n.xgs.xmin_p.nsg13_lv_nmos[vdss] @n.xgs.xmin_n.nsg13_lv_nmos[vdss] @n.xrin_p.nsg13_lv_nmos[ids] @n.xrin_n.nsg13_lv_nmos[ids]
+save all @n.xb.xmt.nsg13_lv_pmos[gds] @n.xgs.xmt_n0.nsg13_lv_pmos[gds] @n.xgs.xmt_n1.nsg13_lv_pmos[gds] @n.xgs.xmin_p.nsg13_lv_nmos[ids] @n.xgs.xmin_n.nsg13_lv_nmos[ids] @n.xgs.xml_p.nsg13_lv_pmos[ids] @n.xgs.xml_n.nsg13_lv_pmos[ids] @n.xgs.xmb_p.nsg13_lv_pmos[ids] @n.xgs.xmb_n.nsg13_lv_pmos[ids] @n.xgs.xmin_p.nsg13_lv_nmos[vds] @n.xgs.xmin_n.nsg13_lv_nmos[vds] @n.xgs.xmin_p.nsg13_lv_nmos[vdss] @n.xgs.xmin_n.nsg13_lv_nmos[vdss] @n.xrin_p.nsg13_lv_nmos[ids] @n.xrin_n.nsg13_lv_nmos[ids]
 
 * ---- operating point at the TIA level
 op
@@ -76,7 +76,7 @@ set ibn = "$&@n.xgs.xmb_n.nsg13_lv_pmos[ids]"
 echo vin_dc = $&vin_dc
 echo vout_cm = $&vout_cm
 echo vtune = $&vtune_v
-echo diag x = $&v(xb.x) q = $&v(xb.q) yr = $&v(xb.yr) vb_bleed = $&v(vb_bleed) vrep = $&v(xb.vrep)
+echo diag x = $&v(xb.x) q = $&v(xb.q) yr = $&v(xb.yr) vb_bleed = $&v(vb_bleed) vrep = $&v(xb.vrep) dt = $&v(xb.dt) de = $&v(xb.de) tl = $&v(xb.tl) oa = $&v(xb.oa) gmt = $&@n.xb.xmt.nsg13_lv_pmos[gds] gmt_n0 = $&@n.xgs.xmt_n0.nsg13_lv_pmos[gds]
 echo i_in_ma = $&i_in_ma
 echo i_ml_ma = $&i_ml_ma
 echo i_bleed_ma = $&i_bleed_ma

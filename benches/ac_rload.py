@@ -1,0 +1,237 @@
+#!/usr/bin/env python3
+"""ac_rload: bandwidth of the channel over that of the same channel with resistor loads
+(row bw_ratio; design review R11, R9). A command bench: signoff runs it at each corner
+and sample with SIGNOFF_HEADER (models, temperature, parameters), SIGNOFF_NETLIST (the
+leaves) and SIGNOFF_DIR (its run folder) set.
+
+1. The channel as built: calibrated by the search rule (benches/common/search.inc),
+   AC from 1 MHz to 10 GHz, and its operating point: each side's M_L and bleed currents,
+   the input pair's currents and the output DC.
+2. The reference: on each side the active-inductor branches (M_L, the triode PMOS
+   branches and the rppd across them) become one rppd from vdd to the output, and the
+   bleed an ideal current source of the operating current found in step 1 (so the
+   common-mode loop, which acts only through the bleed, is frozen); the input pair and
+   every other element are unchanged, at the same code. The rppd's length is searched
+   (bisection on log l) until |Zt(1 MHz)| equals the channel's within 0.1 dB.
+
+The gain stage's devices are found by their schematic names: XMIN_* input pair, XML_* M_L,
+XMT_* triode branches, XRB_* rppd across the triodes, XMB_* bleed (P side drives outp,
+N side outn). A netlist without them fails the bench.
+
+Prints bw_ratio, both versions' bandwidths and |Zt(1 MHz)|, the reference rppd, and both
+versions' load currents and output DC.
+"""
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import measure as m  # noqa: E402
+
+RL_W = 4e-6  # reference rppd width: about 17 + 65 ohm per um of length
+
+
+def run_ngspice(deck: str, name: str, run: pathlib.Path) -> str:
+    (run / f"{name}.sp").write_text(deck)
+    r = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=run, capture_output=True, text=True)
+    log = r.stdout + r.stderr
+    (run / f"{name}.log").write_text(log)
+    if r.returncode != 0 or re.search(r"^\s*error", log, re.M | re.I):
+        sys.exit(f"ac_rload: ngspice failed in {name} (see {run / (name + '.log')})")
+    return log
+
+
+def value(log: str, name: str) -> float:
+    found = re.findall(rf"^{re.escape(name)} = (\S+)", log, re.M)
+    if not found:
+        sys.exit(f"ac_rload: no value for {name}")
+    return float(found[-1])
+
+
+def reference_gain_stage(netlist: str) -> str:
+    """The gain_stage subcircuit with its loads replaced as the specification's reference."""
+    mt = re.search(r"^\.subckt gain_stage .*?^\.ends.*?$", netlist, re.M | re.S | re.I)
+    if not mt:
+        sys.exit("ac_rload: no gain_stage subcircuit in the netlist")
+    body = mt.group(0).splitlines()
+    kept, dropped = [], {"ML": 0, "MT": 0, "MB": 0, "RB": 0}
+    for line in body:
+        name = line.split()[0].upper() if line.strip() else ""
+        role = re.match(r"^X(ML|MT|MB|RB)_", name)
+        if role:
+            dropped[role.group(1)] += 1
+            continue
+        kept.append(line)
+    if dropped["ML"] != 2 or dropped["MB"] != 2 or dropped["MT"] < 2:
+        sys.exit(f"ac_rload: gain_stage devices not found by name (M_L, bleed, triode: {dropped})")
+    ends = kept.pop()
+    kept += [
+        "* reference loads of the specification's bw_ratio (ac_rload)",
+        f"XRL_P vdd outp vss rppd w={RL_W} l={{rl_l}} m=1 b=0",
+        f"XRL_N vdd outn vss rppd w={RL_W} l={{rl_l}} m=1 b=0",
+        "IBL_P vdd outp DC {ibl_p}",
+        "IBL_N vdd outn DC {ibl_n}",
+        ends,
+    ]
+    return netlist[: mt.start()] + "\n".join(kept) + netlist[mt.end():]
+
+
+def bench_text() -> str:
+    """rx_channel and the bench conditions, as the plain decks include them."""
+    parts = [
+        (ROOT / "spice/rx_channel.spice").read_text(),
+        ".param acsig=1 acvdd=0",
+        (ROOT / "benches/common/conditions.inc").read_text(),
+        (ROOT / "benches/common/channel.inc").read_text().replace(
+            ".include $ROOT/benches/common/conditions.inc", ""),
+        "xrx vdd 0 ibias pd outp outn clk cmp_en cmp c4 c3 c2 c1 c0 half rx_channel",
+    ]
+    return "\n".join(parts) + "\n"
+
+
+GS = "xrx.xcore.xgs"
+
+
+def op_lines(prefix: str) -> str:
+    """Control lines that echo the stage's operating currents (A) and output DC (V)."""
+    lines = []
+    for dev, model, tag in [("xmin_p", "nsg13_lv_nmos", "i_in_p"), ("xmin_n", "nsg13_lv_nmos", "i_in_n")]:
+        lines.append(f"let {tag} = abs(@n.{GS}.{dev}.{model}[ids])")
+        lines.append(f'echo "{prefix}{tag} = $&{tag}"')
+    lines.append("let vo_p = v(outp)")
+    lines.append("let vo_n = v(outn)")
+    lines.append(f'echo "{prefix}vout_p = $&vo_p"')
+    lines.append(f'echo "{prefix}vout_n = $&vo_n"')
+    return "\n".join(lines)
+
+
+def main() -> int:
+    run = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    search = (ROOT / "benches/common/search.inc").read_text()
+    text = bench_text()
+
+    # 1. the channel as built
+    ai = f"""* ac_rload: the channel with its active-inductor loads
+{header}
+{netlist}
+{text}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+{search}
+op
+{op_lines("ai_")}
+let i_ml_p = abs(@n.{GS}.xml_p.nsg13_lv_pmos[ids])
+let i_ml_n = abs(@n.{GS}.xml_n.nsg13_lv_pmos[ids])
+let i_b_p = abs(@n.{GS}.xmb_p.nsg13_lv_pmos[ids])
+let i_b_n = abs(@n.{GS}.xmb_n.nsg13_lv_pmos[ids])
+echo "ai_i_ml_p = $&i_ml_p"
+echo "ai_i_ml_n = $&i_ml_n"
+echo "ai_i_bleed_p = $&i_b_p"
+echo "ai_i_bleed_n = $&i_b_n"
+ac dec 50 1e6 10e9
+let zt = v(outp) - v(outn)
+wrdata ai.dat zt
+.endc
+.end
+"""
+    log1 = run_ngspice(ai, "ai", run)
+    code = int(round(value(log1, "cal_code")))
+    f, d = m.read_wrdata(run / "ai.dat")
+    zt_ai = d["zt"]
+    target_db = m.zt_dbohm(f, zt_ai)
+    ibl_p, ibl_n = value(log1, "ai_i_bleed_p"), value(log1, "ai_i_bleed_n")
+
+    # 2. the reference, same code, its rppd length searched for equal |Zt(1 MHz)|
+    ref_netlist = reference_gain_stage(netlist)
+    ref = f"""* ac_rload: the reference with rppd loads and ideal bleed sources
+{header}
+.param rl_l=3e-6 ibl_p={ibl_p} ibl_n={ibl_n}
+{ref_netlist}
+{text}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+alterparam code = {code}
+reset
+* bisection on log(l): |Zt(1 MHz)| rises with the load resistance
+let lo = 0.3e-6
+let hi = 60e-6
+let k = 0
+let err = 1
+while k < 40
+  let mid = sqrt(lo * hi)
+  alterparam rl_l = $&mid
+  reset
+  ac lin 1 1e6 1e6
+  let err = db(v(outp) - v(outn)) - {target_db}
+  if abs(err) < 0.02
+    break
+  end
+  if err < 0
+    let lo = mid
+  else
+    let hi = mid
+  end
+  let k = k + 1
+end
+echo "ref_match_db = $&err"
+echo "ref_rl_l = $&mid"
+op
+{op_lines("ref_")}
+ac dec 50 1e6 10e9
+let zt = v(outp) - v(outn)
+wrdata ref.dat zt
+.endc
+.end
+"""
+    log2 = run_ngspice(ref, "ref", run)
+    match = value(log2, "ref_match_db")
+    if abs(match) > 0.1:
+        sys.exit(f"ac_rload: the reference's |Zt(1 MHz)| differs by {match:.3f} dB")
+    f2, d2 = m.read_wrdata(run / "ref.dat")
+    zt_ref = d2["zt"]
+    bw_ai, bw_ref = m.bw_hz(f, zt_ai), m.bw_hz(f2, zt_ref)
+    rl_l = value(log2, "ref_rl_l")
+
+    figures = {
+        "bw_ratio": bw_ai / bw_ref,
+        "bw_mhz": bw_ai / 1e6,
+        "bw_ref_mhz": bw_ref / 1e6,
+        "zt_dbohm": target_db,
+        "zt_ref_dbohm": m.zt_dbohm(f2, zt_ref),
+        "peaking_ref_db": m.peaking_db(f2, zt_ref),
+        "rl_l_um": rl_l * 1e6,
+        "rl_ohm_nominal": 70e-6 / RL_W + 260.0 * rl_l / RL_W,
+        "cal_code": float(code),
+    }
+    for side in ("p", "n"):
+        i_in = value(log1, f"ai_i_in_{side}")
+        i_ml = value(log1, f"ai_i_ml_{side}")
+        i_bl = value(log1, f"ai_i_bleed_{side}")
+        figures[f"ai_i_in_{side}_ua"] = 1e6 * i_in
+        figures[f"ai_i_ml_{side}_ua"] = 1e6 * i_ml
+        figures[f"ai_i_bleed_{side}_ua"] = 1e6 * i_bl
+        figures[f"ai_vout_{side}_v"] = value(log1, f"ai_vout_{side}")
+        i_in_ref = value(log2, f"ref_i_in_{side}")
+        ibl = ibl_p if side == "p" else ibl_n
+        figures[f"ref_i_in_{side}_ua"] = 1e6 * i_in_ref
+        figures[f"ref_i_bleed_{side}_ua"] = 1e6 * ibl
+        # what the rppd carries: the pair's current less the ideal bleed (the sense
+        # resistors' microamps aside)
+        figures[f"ref_i_load_{side}_ua"] = 1e6 * (i_in_ref - ibl)
+        figures[f"ref_vout_{side}_v"] = value(log2, f"ref_vout_{side}")
+    for k, v in figures.items():
+        print(f"{k} = {v:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
