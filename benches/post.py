@@ -3,7 +3,7 @@
 folder ($SIGNOFF_DIR, else the current folder) and prints the bench's figures as
 `name = number`. The definitions are in measure.py.
 
-    python3 benches/post.py BENCH      BENCH: ac psrr noise tia_loop dac cal
+    python3 benches/post.py BENCH      BENCH: ac psrr noise tia_loop dac cal powerup
 
 Exits non-zero, printing why, when a file is missing or a figure cannot be taken.
 """
@@ -81,7 +81,18 @@ def cal() -> dict:
     return m.cal_figures(t, d["vdiff"], d["v(clk)"], d["v(rst_n)"], d["v(done)"], d["ivdd"], vdd)
 
 
-BENCHES = {"ac": ac, "psrr": psrr, "noise": noise, "tia_loop": tia_loop, "dac": dac, "cal": cal}
+def powerup() -> dict:
+    t, d = load("powerup.dat")
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+    fig = m.cal_figures(t, d["vdiff"], d["v(clk)"], d["v(rst_n)"], d["v(done)"], d["ivdd"], vdd)
+    return {
+        "residual_mv": fig["residual_mv"],
+        "residual_settled_mv": 1e3 * m.window_mean(t, np.abs(d["vdiff"]), t[-1] - 200e-9, t[-1]),
+        "done_cycles": fig["done_cycles"],
+    }
+
+
+BENCHES = {"ac": ac, "psrr": psrr, "noise": noise, "tia_loop": tia_loop, "dac": dac, "cal": cal, "powerup": powerup}
 
 
 def main(argv: list[str]) -> int:

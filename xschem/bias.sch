@@ -19,36 +19,36 @@ C {lab_pin.sym} -20 0 0 0 {name=l2 lab=ibias}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
 T {N0: 10/1 ng=5. diode for the 50 uA bench current} 60 -10 0 0 0.15 0.15 {}
-C {nmos_lv.sym} 0 150 0 0 {name=N1 w=10u l=1u ng=5 m=1 as=2.2p ad=2.2p ps=14.2u pd=14.2u}
+C {nmos_lv.sym} 0 150 0 0 {name=N1 w=10.5u l=1u ng=5 m=1 as=2.31p ad=2.31p ps=14.8u pd=14.8u}
 C {lab_pin.sym} 20 120 0 1 {name=l5 lab=vbp_tia}
 C {lab_pin.sym} -20 150 0 0 {name=l6 lab=ibias}
 C {lab_pin.sym} 20 180 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 20 150 0 1 {name=l8 lab=vss}
-T {N1: 10/1 ng=5. 50 uA into the vbp_tia diode} 60 140 0 0 0.15 0.15 {}
+T {N1: 10.5/1 ng=5. 50 uA into the vbp_tia diode (+5 % W for its lower V_DS)} 60 140 0 0 0.15 0.15 {}
 C {nmos_lv.sym} 0 300 0 0 {name=N2 w=1.6u l=1u ng=1 m=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u}
 C {lab_pin.sym} 20 270 0 1 {name=l9 lab=vb_dac}
 C {lab_pin.sym} -20 300 0 0 {name=l10 lab=ibias}
 C {lab_pin.sym} 20 330 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 20 300 0 1 {name=l12 lab=vss}
 T {N2: 1.6/1 ng=1. 8 uA into the vb_dac diode} 60 290 0 0 0.15 0.15 {}
-C {nmos_lv.sym} 0 450 0 0 {name=N3 w=3u l=1u ng=1 m=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u}
+C {nmos_lv.sym} 0 450 0 0 {name=N3 w=6u l=1u ng=3 m=1 as=1.44p ad=1.44p ps=9.44u pd=9.44u}
 C {lab_pin.sym} 20 420 0 1 {name=l13 lab=vrep}
 C {lab_pin.sym} -20 450 0 0 {name=l14 lab=ibias}
 C {lab_pin.sym} 20 480 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 20 450 0 1 {name=l16 lab=vss}
-T {N3: 3/1 ng=1. 15 uA: with N4 and N5, 35 uA in MREP} 60 440 0 0 0.15 0.15 {}
-C {nmos_lv.sym} 0 600 0 0 {name=N4 w=2u l=1u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+T {N3: 6/1 ng=3. 30 uA: with N4 and N5, ~33 uA in MREP} 60 440 0 0 0.15 0.15 {}
+C {nmos_lv.sym} 0 600 0 0 {name=N4 w=1u l=5u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {lab_pin.sym} 20 570 0 1 {name=l17 lab=dt}
 C {lab_pin.sym} -20 600 0 0 {name=l18 lab=ibias}
 C {lab_pin.sym} 20 630 0 1 {name=l19 lab=vss}
 C {lab_pin.sym} 20 600 0 1 {name=l20 lab=vss}
-T {N4: 2/1 ng=1. 10 uA test current through the replica AI resistor: 32 mV, well above the OTA's offset} 60 590 0 0 0.15 0.15 {}
-C {nmos_lv.sym} 0 750 0 0 {name=N5 w=2u l=1u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+T {N4: 1/5 ng=1. ~1.3 uA test current through the replica triode: ~15 mV, near its small-signal R} 60 590 0 0 0.15 0.15 {}
+C {nmos_lv.sym} 0 750 0 0 {name=N5 w=1u l=5u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {lab_pin.sym} 20 720 0 1 {name=l21 lab=de}
 C {lab_pin.sym} -20 750 0 0 {name=l22 lab=ibias}
 C {lab_pin.sym} 20 780 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 20 750 0 1 {name=l24 lab=vss}
-T {N5: 2/1 ng=1. 10 uA through RREF (match of N4)} 60 740 0 0 0.15 0.15 {}
+T {N5: 1/5 ng=1. the same current through RREF (match of N4)} 60 740 0 0 0.15 0.15 {}
 C {nmos_lv.sym} 0 900 0 0 {name=N7 w=0.5u l=1u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
 C {lab_pin.sym} 20 870 0 1 {name=l25 lab=vb_bleed}
 C {lab_pin.sym} -20 900 0 0 {name=l26 lab=ibias}
@@ -186,58 +186,54 @@ C {sg13g2_pr/cap_cmim.sym} 1300 1650 0 0 {name=CB model=cap_cmim w=30e-6 l=30e-6
 C {lab_pin.sym} 1300 1620 0 1 {name=l109 lab=vdd}
 C {lab_pin.sym} 1300 1680 0 1 {name=l110 lab=vb_bleed}
 T {CB: cap_cmim 30x30 um. 1.35 pF decoupling to vdd} 1360 1640 0 0 0.15 0.15 {}
-T {vtune servo (R1). MREP: M_L replica at the target density (35 uA in 5/0.13) gives the output CM level vrep. The replica AI resistor (MT, one triode branch, with RBR = 2 x RB, i.e. half a side) and RREF (2 x 1.6 kOhm) carry 10 uA each; the OTA (PA/PB, NA/NB) drives vtune until both drops match: triodes || RB = 1.6 kOhm a side. Where the triode cannot get there with vtune at 0 V (ss_cold) vtune rests at 0 V.} 2000 720 0 0 0.2 0.2 {}
+T {vtune servo (R1). MREP: M_L replica at the target density (~33 uA in one 5/0.13 finger) gives the output CM level vrep. MT, a copy of one triode branch (source and bulk at vrep, gate vtune), and RREF carry ~1.3 uA each; the OTA (PA/PB, NA/NB) drives vtune until both drops match, so each branch is 13.4 kOhm and a side's R_AI = (2 branches) || RB = 1.6 kOhm. Where the triode cannot get there (ss_cold: off at the 0.45 V CM) MT's drop grows, the OTA rails and vtune rests at 0 V; RB bounds R_AI.} 2000 720 0 0 0.2 0.2 {}
 C {pmos_lv.sym} 2000 900 0 0 {name=MREP w=5u l=0.13u ng=1 m=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u}
 C {lab_pin.sym} 2020 870 0 1 {name=l111 lab=vrep}
 C {lab_pin.sym} 1980 900 0 0 {name=l112 lab=vrep}
 C {lab_pin.sym} 2020 930 0 1 {name=l113 lab=vdd}
 C {lab_pin.sym} 2020 900 0 1 {name=l114 lab=vdd}
-T {MREP: 5/0.13 ng=1. M_L replica: one 5 um finger of M_L at 35 uA, 7 uA/um} 2060 890 0 0 0.15 0.15 {}
-C {pmos_lv.sym} 2000 1050 0 0 {name=MT w=1u l=0.5u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+T {MREP: 5/0.13 ng=1. M_L replica: one 5 um finger of M_L at ~33 uA, ~7 uA/um} 2060 890 0 0 0.15 0.15 {}
+C {pmos_lv.sym} 2000 1050 0 0 {name=MT w=4u l=0.5u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u}
 C {lab_pin.sym} 2020 1020 0 1 {name=l115 lab=dt}
 C {lab_pin.sym} 1980 1050 0 0 {name=l116 lab=vtune}
 C {lab_pin.sym} 2020 1080 0 1 {name=l117 lab=vrep}
 C {lab_pin.sym} 2020 1050 0 1 {name=l118 lab=vrep}
-T {MT: 1/0.5 ng=1. copy of one triode branch} 2060 1040 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 2000 1200 0 0 {name=RBR w=1e-6 l=15.98e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2000 1170 0 1 {name=l119 lab=vrep}
-C {lab_pin.sym} 2000 1230 0 1 {name=l120 lab=dt}
-T {RBR: rppd 1/15.98 um. 4.2 kOhm = 2 x RB: the bound's share of one branch} 2060 1190 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 2000 1350 0 0 {name=RREF w=1e-6 l=12.11e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2000 1320 0 1 {name=l121 lab=vrep}
-C {lab_pin.sym} 2000 1380 0 1 {name=l122 lab=de}
-T {RREF: rppd 1/12.11 um. 3.2 kOhm: 2 x the 1.6 kOhm target} 2060 1340 0 0 0.15 0.15 {}
+T {MT: 4/0.5 ng=1. copy of one triode branch} 2060 1040 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 2000 1350 0 0 {name=RREF w=0.5e-6 l=25.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2000 1320 0 1 {name=l119 lab=vrep}
+C {lab_pin.sym} 2000 1380 0 1 {name=l120 lab=de}
+T {RREF: rppd 0.5/25.8 um. 13.4 kOhm = 2 x 6.7 kOhm, the triodes' share of a side: 6.7k || RB 2.1k = 1.6k; rppd like RB, so both track} 2060 1340 0 0 0.15 0.15 {}
 C {pmos_lv.sym} 2000 1500 0 0 {name=PT w=2u l=4u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {lab_pin.sym} 2020 1470 0 1 {name=l123 lab=tl}
-C {lab_pin.sym} 1980 1500 0 0 {name=l124 lab=vb_dac}
-C {lab_pin.sym} 2020 1530 0 1 {name=l125 lab=vdd}
-C {lab_pin.sym} 2020 1500 0 1 {name=l126 lab=vdd}
+C {lab_pin.sym} 2020 1470 0 1 {name=l121 lab=tl}
+C {lab_pin.sym} 1980 1500 0 0 {name=l122 lab=vb_dac}
+C {lab_pin.sym} 2020 1530 0 1 {name=l123 lab=vdd}
+C {lab_pin.sym} 2020 1500 0 1 {name=l124 lab=vdd}
 T {PT: 2/4 ng=1. OTA tail, 2 uA off the DAC unit line} 2060 1490 0 0 0.15 0.15 {}
-C {pmos_lv.sym} 2000 1650 0 0 {name=PA w=4u l=4u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u}
-C {lab_pin.sym} 2020 1620 0 1 {name=l127 lab=oa}
-C {lab_pin.sym} 1980 1650 0 0 {name=l128 lab=dt}
-C {lab_pin.sym} 2020 1680 0 1 {name=l129 lab=tl}
-C {lab_pin.sym} 2020 1650 0 1 {name=l130 lab=tl}
-T {PA: 4/4 ng=1. OTA pair in weak inversion (headroom at ss_cold); L=4 for low systematic offset} 2060 1640 0 0 0.15 0.15 {}
-C {pmos_lv.sym} 2000 1800 0 0 {name=PB w=4u l=4u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u}
-C {lab_pin.sym} 2020 1770 0 1 {name=l131 lab=vtune}
-C {lab_pin.sym} 1980 1800 0 0 {name=l132 lab=de}
-C {lab_pin.sym} 2020 1830 0 1 {name=l133 lab=tl}
-C {lab_pin.sym} 2020 1800 0 1 {name=l134 lab=tl}
-T {PB: 4/4 ng=1. match of PA} 2060 1790 0 0 0.15 0.15 {}
+C {pmos_lv.sym} 2000 1650 0 0 {name=PA w=8u l=2u ng=1 m=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u}
+C {lab_pin.sym} 2020 1620 0 1 {name=l125 lab=oa}
+C {lab_pin.sym} 1980 1650 0 0 {name=l126 lab=dt}
+C {lab_pin.sym} 2020 1680 0 1 {name=l127 lab=tl}
+C {lab_pin.sym} 2020 1650 0 1 {name=l128 lab=tl}
+T {PA: 8/2 ng=1. OTA pair in weak inversion (headroom at ss_cold); wide for low V_SG (tail headroom), L=2 for low systematic offset} 2060 1640 0 0 0.15 0.15 {}
+C {pmos_lv.sym} 2000 1800 0 0 {name=PB w=8u l=2u ng=1 m=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u}
+C {lab_pin.sym} 2020 1770 0 1 {name=l129 lab=vtune}
+C {lab_pin.sym} 1980 1800 0 0 {name=l130 lab=de}
+C {lab_pin.sym} 2020 1830 0 1 {name=l131 lab=tl}
+C {lab_pin.sym} 2020 1800 0 1 {name=l132 lab=tl}
+T {PB: 8/2 ng=1. match of PA} 2060 1790 0 0 0.15 0.15 {}
 C {nmos_lv.sym} 2600 1650 0 0 {name=NA w=1u l=8u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {lab_pin.sym} 2620 1620 0 1 {name=l135 lab=oa}
-C {lab_pin.sym} 2580 1650 0 0 {name=l136 lab=oa}
-C {lab_pin.sym} 2620 1680 0 1 {name=l137 lab=vss}
-C {lab_pin.sym} 2620 1650 0 1 {name=l138 lab=vss}
-T {NA: 1/8 ng=1. OTA mirror diode} 2660 1640 0 0 0.15 0.15 {}
+C {lab_pin.sym} 2620 1620 0 1 {name=l133 lab=oa}
+C {lab_pin.sym} 2580 1650 0 0 {name=l134 lab=oa}
+C {lab_pin.sym} 2620 1680 0 1 {name=l135 lab=vss}
+C {lab_pin.sym} 2620 1650 0 1 {name=l136 lab=vss}
+T {NA: 1/8 ng=1. OTA mirror diode; long and out of weak inversion, so V_DS mismatch with NB costs little offset} 2660 1640 0 0 0.15 0.15 {}
 C {nmos_lv.sym} 2600 1800 0 0 {name=NB w=1u l=8u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {lab_pin.sym} 2620 1770 0 1 {name=l139 lab=vtune}
-C {lab_pin.sym} 2580 1800 0 0 {name=l140 lab=oa}
-C {lab_pin.sym} 2620 1830 0 1 {name=l141 lab=vss}
-C {lab_pin.sym} 2620 1800 0 1 {name=l142 lab=vss}
-T {NB: 1/8 ng=1. OTA output: pulls vtune to 0 V} 2660 1790 0 0 0.15 0.15 {}
+C {lab_pin.sym} 2620 1770 0 1 {name=l137 lab=vtune}
+C {lab_pin.sym} 2580 1800 0 0 {name=l138 lab=oa}
+C {lab_pin.sym} 2620 1830 0 1 {name=l139 lab=vss}
+C {lab_pin.sym} 2620 1800 0 1 {name=l140 lab=vss}
+T {NB: 1/8 ng=1. OTA output; pulls vtune to 0 V when MT's drop exceeds RREF's} 2660 1790 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 2600 1950 0 0 {name=CT model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2600 1920 0 1 {name=l143 lab=vdd}
-C {lab_pin.sym} 2600 1980 0 1 {name=l144 lab=vtune}
+C {lab_pin.sym} 2600 1920 0 1 {name=l141 lab=vdd}
+C {lab_pin.sym} 2600 1980 0 1 {name=l142 lab=vtune}
 T {CT: cap_cmim 30x30 um. 1.35 pF: vtune decoupling and servo compensation} 2660 1940 0 0 0.15 0.15 {}

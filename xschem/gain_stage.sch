@@ -59,31 +59,31 @@ C {sg13g2_pr/rppd.sym} 0 1050 0 0 {name=RS_N w=0.5e-6 l=100e-6 model=rppd body=v
 C {lab_pin.sym} 0 1020 0 1 {name=l27 lab=outn}
 C {lab_pin.sym} 0 1080 0 1 {name=l28 lab=vcm}
 T {RS_N: rppd 0.5/100 um. match of RS_P} 60 1040 0 0 0.15 0.15 {}
-T {AI gate resistor, each side: NBR triode branches at vtune (each a separate instance in its own n-well, bulk on its source = the output end, the shared middle drain on the M_L gate side) in parallel with RB (design decision, R1): at ss_cold the output CM (0.44 V) leaves the triode off at vtune = 0 V, and RB bounds R there (2.1 kOhm); elsewhere the bias servo sets vtune so that triodes || RB = 1.6 kOhm. R is set for the channel: the AI peaks ~3 dB on its own near 2.5 GHz to lift the TIA roll-off (channel flat).} 900 -440 0 0 0.2 0.2 {}
-C {pmos_lv.sym} 900 -250 0 0 {name=MT_N0 w=1u l=0.5u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+T {AI gate resistor, each side: 2 triode branches at vtune (each a separate instance in its own n-well, bulk on its source = the output end) in parallel with RB (design decision, R1): at ss_cold the output CM (0.45 V) leaves the triodes nearly off at vtune = 0 V and RB bounds R there (2.1 kOhm); elsewhere the bias servo sets vtune so that triodes || RB = 1.6 kOhm. R is chosen for the channel: the stage alone peaks ~2.5 dB near 2.5 GHz, which lifts a flat 800 MHz TIA's roll-off (channel flat). L = 0.5 keeps the triodes in strong inversion at tt, where the servo's replica is accurate.} 900 -440 0 0 0.2 0.2 {}
+C {pmos_lv.sym} 900 -250 0 0 {name=MT_N0 w=4u l=0.5u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u}
 C {lab_pin.sym} 920 -280 0 1 {name=l29 lab=gn}
 C {lab_pin.sym} 880 -250 0 0 {name=l30 lab=vtune}
 C {lab_pin.sym} 920 -220 0 1 {name=l31 lab=outn}
 C {lab_pin.sym} 920 -250 0 1 {name=l32 lab=outn}
-T {MT_N0: 1/0.5 ng=1. triode branch, outn side: ~7 kOhm at tt} 960 -260 0 0 0.15 0.15 {}
-C {pmos_lv.sym} 900 50 0 0 {name=MT_P0 w=1u l=0.5u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+T {MT_N0: 4/0.5 ng=1. triode branch, outn side: ~13 kOhm at tt (vtune ~0.19 V)} 960 -260 0 0 0.15 0.15 {}
+C {pmos_lv.sym} 900 50 0 0 {name=MT_P0 w=4u l=0.5u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u}
 C {lab_pin.sym} 920 20 0 1 {name=l33 lab=gp}
 C {lab_pin.sym} 880 50 0 0 {name=l34 lab=vtune}
 C {lab_pin.sym} 920 80 0 1 {name=l35 lab=outp}
 C {lab_pin.sym} 920 50 0 1 {name=l36 lab=outp}
-T {MT_P0: 1/0.5 ng=1. triode branch, outp side} 960 40 0 0 0.15 0.15 {}
-C {pmos_lv.sym} 1600 -250 0 0 {name=MT_N1 w=1u l=0.5u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+T {MT_P0: 4/0.5 ng=1. triode branch, outp side} 960 40 0 0 0.15 0.15 {}
+C {pmos_lv.sym} 1600 -250 0 0 {name=MT_N1 w=4u l=0.5u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u}
 C {lab_pin.sym} 1620 -280 0 1 {name=l37 lab=gn}
 C {lab_pin.sym} 1580 -250 0 0 {name=l38 lab=vtune}
 C {lab_pin.sym} 1620 -220 0 1 {name=l39 lab=outn}
 C {lab_pin.sym} 1620 -250 0 1 {name=l40 lab=outn}
-T {MT_N1: 1/0.5 ng=1. triode branch, outn side: ~7 kOhm at tt} 1660 -260 0 0 0.15 0.15 {}
-C {pmos_lv.sym} 1600 50 0 0 {name=MT_P1 w=1u l=0.5u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+T {MT_N1: 4/0.5 ng=1. triode branch, outn side: ~13 kOhm at tt (vtune ~0.19 V)} 1660 -260 0 0 0.15 0.15 {}
+C {pmos_lv.sym} 1600 50 0 0 {name=MT_P1 w=4u l=0.5u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u}
 C {lab_pin.sym} 1620 20 0 1 {name=l41 lab=gp}
 C {lab_pin.sym} 1580 50 0 0 {name=l42 lab=vtune}
 C {lab_pin.sym} 1620 80 0 1 {name=l43 lab=outp}
 C {lab_pin.sym} 1620 50 0 1 {name=l44 lab=outp}
-T {MT_P1: 1/0.5 ng=1. triode branch, outp side} 1660 40 0 0 0.15 0.15 {}
+T {MT_P1: 4/0.5 ng=1. triode branch, outp side} 1660 40 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 900 300 0 0 {name=RB_N w=1e-6 l=7.85e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 270 0 1 {name=l45 lab=gn}
 C {lab_pin.sym} 900 330 0 1 {name=l46 lab=outn}

@@ -15,19 +15,19 @@ C {ipin.sym} -600 -460 0 0 {name=p4 lab=cmp_en}
 C {opin.sym} -600 -430 0 0 {name=p5 lab=cmp}
 C {iopin.sym} -600 -400 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -600 -370 0 0 {name=p7 lab=vss}
-C {sg13g2_pr/rppd.sym} -300 -300 0 0 {name=RIP w=0.5e-6 l=24e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -300 -300 0 0 {name=RIP w=0.5e-6 l=19e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -300 -330 0 1 {name=l1 lab=inp}
 C {lab_pin.sym} -300 -270 0 1 {name=l2 lab=gp}
-T {RIP: 0.5/24 um: ~12.5 kOhm; with CGP and the pair gate (~0.75 pF on) tau ~9 ns (<= 10 ns)} -260 -320 0 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} -300 -100 0 0 {name=RIN w=0.5e-6 l=24e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {RIP: 0.5/19 um: ~9.9 kOhm; with CGP and the pair gate (~0.9 pF on) tau ~9 ns (<= 10 ns)} -260 -320 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} -300 -100 0 0 {name=RIN w=0.5e-6 l=19e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -300 -130 0 1 {name=l3 lab=inn}
 C {lab_pin.sym} -300 -70 0 1 {name=l4 lab=gn}
 T {RIN: equal to RIP} -260 -120 0 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} -100 -300 0 0 {name=CGP model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -100 -300 0 0 {name=CGP model=cap_cmim w=13e-6 l=13e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -100 -330 0 1 {name=l5 lab=gp}
 C {lab_pin.sym} -100 -270 0 1 {name=l6 lab=vss}
-T {CGP: 14x14 um, ~0.3 pF: holds the gate against the pair's channel charge at eval/reset (kickback)} -60 -320 0 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} -100 -100 0 0 {name=CGN model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
+T {CGP: 13x13 um, ~0.25 pF: holds the gate against the pair's channel charge at eval/reset (kickback)} -60 -320 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} -100 -100 0 0 {name=CGN model=cap_cmim w=13e-6 l=13e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -100 -130 0 1 {name=l7 lab=gn}
 C {lab_pin.sym} -100 -70 0 1 {name=l8 lab=vss}
 T {CGN: equal to CGP} -60 -120 0 0 0 0.15 0.15 {}
@@ -74,42 +74,42 @@ C {lab_pin.sym} 580 500 0 0 {name=l34 lab=phi}
 C {lab_pin.sym} 620 530 0 1 {name=l35 lab=vss}
 C {lab_pin.sym} 620 500 0 1 {name=l36 lab=vss}
 T {MT: 4/0.13, tail switch: wide so the pair's sources fall near 0 V at 0.5 V input CM} 660 480 0 0 0 0.15 0.15 {}
-C {nmos_lv.sym} 400 350 0 0 {name=M1 w=16u l=2u ng=2 m=1 as=5.44p ad=3.04p ps=33.36u pd=16.76u}
+C {nmos_lv.sym} 400 350 0 0 {name=M1 w=32u l=1.5u ng=4 m=1 as=8.48p ad=6.08p ps=50.12u pd=33.52u}
 C {lab_pin.sym} 420 320 0 1 {name=l37 lab=xn}
 C {lab_pin.sym} 380 350 0 0 {name=l38 lab=gp}
 C {lab_pin.sym} 420 380 0 1 {name=l39 lab=tail}
 C {lab_pin.sym} 420 350 0 1 {name=l40 lab=vss}
-T {M1: 16/2 x2, input (inp): WL = 32 um^2, sigma dVT = 3.9/sqrt(32) = 0.69 mV; L = 2u long-L, V_T ~0.3 V for 0.5 V CM} 460 330 0 0 0 0.15 0.15 {}
-C {nmos_lv.sym} 800 350 0 0 {name=M2 w=16u l=2u ng=2 m=1 as=5.44p ad=3.04p ps=33.36u pd=16.76u}
+T {M1: 32/1.5 x4, input (inp): WL = 48 um^2; kit draws 3.9 mV/sqrt(WL) per device, pair sigma = 5.5/sqrt(48) = 0.80 mV; long L, V_T ~0.3 V for 0.5 V CM} 460 330 0 0 0 0.15 0.15 {}
+C {nmos_lv.sym} 800 350 0 0 {name=M2 w=32u l=1.5u ng=4 m=1 as=8.48p ad=6.08p ps=50.12u pd=33.52u}
 C {lab_pin.sym} 820 320 0 1 {name=l41 lab=xp}
 C {lab_pin.sym} 780 350 0 0 {name=l42 lab=gn}
 C {lab_pin.sym} 820 380 0 1 {name=l43 lab=tail}
 C {lab_pin.sym} 820 350 0 1 {name=l44 lab=vss}
-T {M2: 16/2 x2, input (inn), equal to M1} 860 330 0 0 0 0.15 0.15 {}
-C {nmos_lv.sym} 400 150 0 0 {name=M3 w=2u l=0.2u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+T {M2: 32/1.5 x4, input (inn), equal to M1} 860 330 0 0 0 0.15 0.15 {}
+C {nmos_lv.sym} 400 150 0 0 {name=M3 w=4u l=0.5u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u}
 C {lab_pin.sym} 420 120 0 1 {name=l45 lab=on}
 C {lab_pin.sym} 380 150 0 0 {name=l46 lab=op}
 C {lab_pin.sym} 420 180 0 1 {name=l47 lab=xn}
 C {lab_pin.sym} 420 150 0 1 {name=l48 lab=vss}
-T {M3: 2/0.2, latch NMOS: L=0.2u for matching, its offset is divided by the pair's integration gain} 460 130 0 0 0 0.15 0.15 {}
-C {nmos_lv.sym} 800 150 0 0 {name=M4 w=2u l=0.2u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+T {M3: 4/0.5, latch NMOS: WL = 2 um^2 (sigma dVT 3.9 mV) so that, divided by the pair's integration gain, it stays below the pair's share} 460 130 0 0 0 0.15 0.15 {}
+C {nmos_lv.sym} 800 150 0 0 {name=M4 w=4u l=0.5u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u}
 C {lab_pin.sym} 820 120 0 1 {name=l49 lab=op}
 C {lab_pin.sym} 780 150 0 0 {name=l50 lab=on}
 C {lab_pin.sym} 820 180 0 1 {name=l51 lab=xp}
 C {lab_pin.sym} 820 150 0 1 {name=l52 lab=vss}
-T {M4: 2/0.2, equal to M3} 860 130 0 0 0 0.15 0.15 {}
-C {pmos_lv.sym} 400 -50 0 0 {name=M5 w=2u l=0.2u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+T {M4: 4/0.5, equal to M3} 860 130 0 0 0 0.15 0.15 {}
+C {pmos_lv.sym} 400 -50 0 0 {name=M5 w=4u l=0.5u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u}
 C {lab_pin.sym} 420 -80 0 1 {name=l53 lab=on}
 C {lab_pin.sym} 380 -50 0 0 {name=l54 lab=op}
 C {lab_pin.sym} 420 -20 0 1 {name=l55 lab=vdd}
 C {lab_pin.sym} 420 -50 0 1 {name=l56 lab=vdd}
-T {M5: 2/0.2, latch PMOS: regenerates on/op to vdd} 460 -70 0 0 0 0.15 0.15 {}
-C {pmos_lv.sym} 800 -50 0 0 {name=M6 w=2u l=0.2u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+T {M5: 4/0.5, latch PMOS: WL = 2 um^2 (sigma dVT 2.2 mV); regenerates on/op to vdd} 460 -70 0 0 0 0.15 0.15 {}
+C {pmos_lv.sym} 800 -50 0 0 {name=M6 w=4u l=0.5u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u}
 C {lab_pin.sym} 820 -80 0 1 {name=l57 lab=op}
 C {lab_pin.sym} 780 -50 0 0 {name=l58 lab=on}
 C {lab_pin.sym} 820 -20 0 1 {name=l59 lab=vdd}
 C {lab_pin.sym} 820 -50 0 1 {name=l60 lab=vdd}
-T {M6: 2/0.2, equal to M5} 860 -70 0 0 0 0.15 0.15 {}
+T {M6: 4/0.5, equal to M5} 860 -70 0 0 0 0.15 0.15 {}
 C {pmos_lv.sym} 100 -250 0 0 {name=MR1 w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {lab_pin.sym} 120 -280 0 1 {name=l61 lab=on}
 C {lab_pin.sym} 80 -250 0 0 {name=l62 lab=phi}

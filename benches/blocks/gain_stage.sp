@@ -50,12 +50,9 @@ clpr outp_r 0 {cload}
 clnr outn_r 0 {cload}
 
 .control
-pre_osdi /opt/pdk/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi
-pre_osdi /opt/pdk/ihp-sg13g2/libs.tech/ngspice/osdi/psp103_nqs.osdi
-pre_osdi /opt/pdk/ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi
 set num_threads=1
 option reltol=1e-4
-save all @n.xb.xmt.nsg13_lv_pmos[gds] @n.xgs.xmt_n0.nsg13_lv_pmos[gds] @n.xgs.xmt_n1.nsg13_lv_pmos[gds] @n.xgs.xmin_p.nsg13_lv_nmos[ids] @n.xgs.xmin_n.nsg13_lv_nmos[ids] @n.xgs.xml_p.nsg13_lv_pmos[ids] @n.xgs.xml_n.nsg13_lv_pmos[ids] @n.xgs.xmb_p.nsg13_lv_pmos[ids] @n.xgs.xmb_n.nsg13_lv_pmos[ids] @n.xgs.xmin_p.nsg13_lv_nmos[vds] @n.xgs.xmin_n.nsg13_lv_nmos[vds] @n.xgs.xmin_p.nsg13_lv_nmos[vdss] @n.xgs.xmin_n.nsg13_lv_nmos[vdss] @n.xrin_p.nsg13_lv_nmos[ids] @n.xrin_n.nsg13_lv_nmos[ids]
+save all @n.xgs.xrb_n.nr1[r_ac] @n.xrl_n.nr1[r_ac] @n.xgs.xmt_n0.nsg13_lv_pmos[gds] @n.xgs.xmt_n1.nsg13_lv_pmos[gds] @n.xgs.xmin_p.nsg13_lv_nmos[ids] @n.xgs.xmin_n.nsg13_lv_nmos[ids] @n.xgs.xml_p.nsg13_lv_pmos[ids] @n.xgs.xml_n.nsg13_lv_pmos[ids] @n.xgs.xmb_p.nsg13_lv_pmos[ids] @n.xgs.xmb_n.nsg13_lv_pmos[ids] @n.xgs.xmin_p.nsg13_lv_nmos[vds] @n.xgs.xmin_n.nsg13_lv_nmos[vds] @n.xgs.xmin_p.nsg13_lv_nmos[vdss] @n.xgs.xmin_n.nsg13_lv_nmos[vdss] @n.xrin_p.nsg13_lv_nmos[ids] @n.xrin_n.nsg13_lv_nmos[ids]
 
 * ---- operating point at the TIA level
 op
@@ -76,13 +73,13 @@ set ibn = "$&@n.xgs.xmb_n.nsg13_lv_pmos[ids]"
 echo vin_dc = $&vin_dc
 echo vout_cm = $&vout_cm
 echo vtune = $&vtune_v
-echo diag x = $&v(xb.x) q = $&v(xb.q) yr = $&v(xb.yr) vb_bleed = $&v(vb_bleed) vrep = $&v(xb.vrep) dt = $&v(xb.dt) de = $&v(xb.de) tl = $&v(xb.tl) oa = $&v(xb.oa) gmt = $&@n.xb.xmt.nsg13_lv_pmos[gds] gmt_n0 = $&@n.xgs.xmt_n0.nsg13_lv_pmos[gds]
 echo i_in_ma = $&i_in_ma
 echo i_ml_ma = $&i_ml_ma
 echo i_bleed_ma = $&i_bleed_ma
 echo sat_margin_mv = $&sat_margin_mv
 let g_tri = @n.xgs.xmt_n0.nsg13_lv_pmos[gds]+@n.xgs.xmt_n1.nsg13_lv_pmos[gds]
-echo r_ai_ohm = $&g_tri (triode branch conductance, outn side)
+let r_ai_ohm = 1/(g_tri + 1/@n.xgs.xrb_n.nr1[r_ac])
+echo r_ai_ohm = $&r_ai_ohm
 
 * ---- differential AC: stage alone (over inp-inn) and channel with the TIA stand-in (over the source)
 ac dec 50 1e6 20e9
@@ -99,6 +96,9 @@ meas ac bwc when zcn=0.70710678 fall=last
 let gain_db = db(a1)
 let peaking_db = db(pk)
 let peaking_ch_db = db(pkc)
+if peaking_ch_db < 0
+  let peaking_ch_db = 0
+end
 let bw_mhz = bw/1e6
 let bw_ch_mhz = bwc/1e6
 echo gain_db = $&gain_db
@@ -117,7 +117,7 @@ foreach d 0.05 -0.05
   let vcm_d = (v(outp)+v(outn))/2
   let iml_d = 1e3*abs(@n.xgs.xml_p.nsg13_lv_pmos[ids]+@n.xgs.xml_n.nsg13_lv_pmos[ids])/2
   let iin_d = 1e3*(@n.xgs.xmin_p.nsg13_lv_nmos[ids]+@n.xgs.xmin_n.nsg13_lv_nmos[ids])/2
-  echo input $d V: vout_cm = $&vcm_d i_in_ma = $&iin_d i_ml_ma = $&iml_d x = $&v(xb.x) q = $&v(xb.q) vb_bleed = $&v(vb_bleed) vtune = $&v(vtune)
+  echo input $d V: vout_cm = $&vcm_d i_in_ma = $&iin_d i_ml_ma = $&iml_d vb_bleed = $&v(vb_bleed)
 end
 alterparam vofs = 0
 
@@ -141,13 +141,15 @@ while $k < 5
 end
 alterparam rl = $rlv
 reset
-echo ref_match_db = $err (previous step)
 op
 let vout_cm_ref = (v(outp_r)+v(outn_r))/2
 let i_in_ref_ma = 1e3*(@n.xrin_p.nsg13_lv_nmos[ids]+@n.xrin_n.nsg13_lv_nmos[ids])/2
 echo vout_cm_ref = $&vout_cm_ref
 echo i_in_ref_ma = $&i_in_ref_ma
-echo i_load_ref_ma = $ibp $ibn bleed sources, load = in - bleed
+let r_ref_ohm = @n.xrl_n.nr1[r_ac]
+let i_bl_ref_ma = 1e3*$ibp
+echo r_ref_ohm = $&r_ref_ohm
+echo i_bleed_ref_ma = $&i_bl_ref_ma
 ac dec 50 1e6 20e9
 let zr = abs((v(outp_r)-v(outn_r))/(v(inp)-v(inn)))
 let zm = abs((v(outp)-v(outn))/(v(inp)-v(inn)))
@@ -161,11 +163,9 @@ let zcrn = zcr/ar1
 meas ac bwcr when zcrn=0.70710678 fall=last
 let bw_ref_mhz = bwr/1e6
 let bw_ch_ref_mhz = bwcr/1e6
-let r_ref_ohm = 70e-6/4e-6 + 260*$rlv*1e-6/(4e-6+6e-9)
 let bw_ratio = $bw_main/bw_ref_mhz
 let bw_ratio_ch = $bw_ch_main/bw_ch_ref_mhz
 echo ref_gain_match_db = $&match_db
-echo r_ref_ohm = $&r_ref_ohm
 echo bw_ref_mhz = $&bw_ref_mhz
 echo bw_ratio = $&bw_ratio
 echo bw_ch_ref_mhz = $&bw_ch_ref_mhz

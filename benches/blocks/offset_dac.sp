@@ -2,7 +2,9 @@ offset_dac block bench: DC transfer over the 32 codes, half step, 15->16 settlin
 * Bench elements only outside the leaf: vb_dac comes from an ideal 8 uA into 8 diode-connected
 * DAC units (bias's reference at its contract size); idac_m and idac_r are held at 0.6 V (the TIA
 * inputs at tt) by ideal sources whose currents are the DAC's outputs.
-* Prints: lsb_ua, dnl_max_lsb, monotonic, half_ua, i_total_ua, settle_ns, and the unit headroom.
+* Prints: lsb_ua, dnl_max_lsb, monotonic, half_ua, i_total_ua, settle_ns, and the unit headroom:
+* the smallest V_SD and V_SD - V_DSAT (PSP vdss) over one unit of each group at code 16, at 0.6 V
+* and with both outputs at 0.5 V (the ss_cold TIA input), and the code-16 output shift 0.6 -> 0.5 V.
 
 Vdd vdd 0 {vdd}
 Iref vb_dac 0 8u
@@ -41,6 +43,10 @@ let dv = vector(32)
 let it = vector(32)
 let dv16h = 0
 let vsd_min = 0
+let mar6 = 0
+let mar5 = 0
+let ddv05 = 0
+let vout0 = 1.0 * @vm[dc]
 let settle = 0
 let c = 0
 while c lt 32
@@ -58,20 +64,59 @@ while c lt 32
   let const.dv[c] = 1e6 * (i(vr) - i(vm))
   let const.it[c] = 1e6 * (i(vr) + i(vm))
   if c = 16
-    let vn = v(xdac.n4)
-    if v(xdac.n3) gt vn
-      let vn = v(xdac.n3)
+    let vsd_m = 10
+    let mar_m = 10
+    let vds = @n.xdac.xmu4_0.nsg13_lv_pmos[vds]
+    let mar = vds - @n.xdac.xmu4_0.nsg13_lv_pmos[vdss]
+    if vds lt vsd_m
+      let vsd_m = vds
     end
-    if v(xdac.n2) gt vn
-      let vn = v(xdac.n2)
+    if mar lt mar_m
+      let mar_m = mar
     end
-    if v(xdac.n1) gt vn
-      let vn = v(xdac.n1)
+    let vds = @n.xdac.xmu3_0.nsg13_lv_pmos[vds]
+    let mar = vds - @n.xdac.xmu3_0.nsg13_lv_pmos[vdss]
+    if vds lt vsd_m
+      let vsd_m = vds
     end
-    if v(xdac.n0) gt vn
-      let vn = v(xdac.n0)
+    if mar lt mar_m
+      let mar_m = mar
     end
-    let const.vsd_min = vh - vn
+    let vds = @n.xdac.xmu2_0.nsg13_lv_pmos[vds]
+    let mar = vds - @n.xdac.xmu2_0.nsg13_lv_pmos[vdss]
+    if vds lt vsd_m
+      let vsd_m = vds
+    end
+    if mar lt mar_m
+      let mar_m = mar
+    end
+    let vds = @n.xdac.xmu1_0.nsg13_lv_pmos[vds]
+    let mar = vds - @n.xdac.xmu1_0.nsg13_lv_pmos[vdss]
+    if vds lt vsd_m
+      let vsd_m = vds
+    end
+    if mar lt mar_m
+      let mar_m = mar
+    end
+    let vds = @n.xdac.xmu0_0.nsg13_lv_pmos[vds]
+    let mar = vds - @n.xdac.xmu0_0.nsg13_lv_pmos[vdss]
+    if vds lt vsd_m
+      let vsd_m = vds
+    end
+    if mar lt mar_m
+      let mar_m = mar
+    end
+    let vds = @n.xdac.xmuh.nsg13_lv_pmos[vds]
+    let mar = vds - @n.xdac.xmuh.nsg13_lv_pmos[vdss]
+    if vds lt vsd_m
+      let vsd_m = vds
+    end
+    if mar lt mar_m
+      let mar_m = mar
+    end
+    let const.vsd_min = vsd_m
+    let const.mar6 = mar_m
+
   end
   destroy op1
   let c = c + 1
@@ -87,6 +132,42 @@ op
 let const.dv16h = 1e6 * (i(vr) - i(vm))
 destroy op1
 alter @vh[dc] = 0
+* unit headroom with the outputs at 0.5 V (the TIA inputs at ss_cold), code 16
+alter @vm[dc] = 0.5
+alter @vr[dc] = 0.5
+alter @v4[dc] = $&vh
+op
+let mar_m = 10
+let mar = @n.xdac.xmu4_0.nsg13_lv_pmos[vds] - @n.xdac.xmu4_0.nsg13_lv_pmos[vdss]
+if mar lt mar_m
+  let mar_m = mar
+end
+let mar = @n.xdac.xmu3_0.nsg13_lv_pmos[vds] - @n.xdac.xmu3_0.nsg13_lv_pmos[vdss]
+if mar lt mar_m
+  let mar_m = mar
+end
+let mar = @n.xdac.xmu2_0.nsg13_lv_pmos[vds] - @n.xdac.xmu2_0.nsg13_lv_pmos[vdss]
+if mar lt mar_m
+  let mar_m = mar
+end
+let mar = @n.xdac.xmu1_0.nsg13_lv_pmos[vds] - @n.xdac.xmu1_0.nsg13_lv_pmos[vdss]
+if mar lt mar_m
+  let mar_m = mar
+end
+let mar = @n.xdac.xmu0_0.nsg13_lv_pmos[vds] - @n.xdac.xmu0_0.nsg13_lv_pmos[vdss]
+if mar lt mar_m
+  let mar_m = mar
+end
+let mar = @n.xdac.xmuh.nsg13_lv_pmos[vds] - @n.xdac.xmuh.nsg13_lv_pmos[vdss]
+if mar lt mar_m
+  let mar_m = mar
+end
+let const.mar5 = mar_m
+let d05 = 1e6 * (i(vr) - i(vm))
+let const.ddv05 = d05 - dv[16]
+destroy op1
+alter @vm[dc] = $&vout0
+alter @vr[dc] = $&vout0
 setplot const
 
 let lsb = (dv[24] - dv[8]) / 16 / 2
@@ -137,5 +218,8 @@ let itm = mean(it)
 echo "i_total_mean_ua = $&itm"
 echo "settle_ns = $&settle"
 echo "unit_vsd_min_v = $&vsd_min"
+echo "unit_sat_margin_v = $&mar6"
+echo "unit_sat_margin_v_at_0v5 = $&mar5"
+echo "idiff_shift_ua_at_0v5 = $&ddv05"
 .endc
 .end

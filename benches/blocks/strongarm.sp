@@ -5,7 +5,9 @@ strongarm block bench: decision time, +/-1 mV decisions, kickback, supply curren
 * Part A: differential input alternating +1 mV, -1 mV, ... (changed at 30 ns + k*50 ns, i.e. after
 *   each decision, 45 ns before the next), 8 decisions: ok, t_decide_ns, kickback_mv, i_avg_ua.
 * Part B: cmp_en = 0 with the clock running: i_idle_ua and a check that cmp holds.
-* Part C: input offset by a 14-step binary search of a DC input (one decision a run).
+* Part C: input offset by a 14-step binary search of a DC input; each trial clocks three decisions
+*   (25, 75, 125 ns) and reads the third, so the offset is the clocked steady state's (kickback
+*   residues included), not a first decision from a DC operating point.
 * Run with --seed N for one mismatch sample (offset_mv is then that sample's offset).
 
 Vdd vdd 0 {vdd}
@@ -106,7 +108,7 @@ let const.iidle = -1e6 * iid
 destroy tran1
 alter @ven[dc] = $&vh
 
-* ---- Part C: offset search, DC differential input x, one decision at 25 ns ----
+* ---- Part C: offset search, DC differential input x, third decision (125 ns) read ----
 alter @ep[gain] = 0
 alter @en[gain] = 0
 let lo = -10e-3
@@ -118,7 +120,7 @@ while n lt 14
   let xhn = -x / 2
   alter @vtp[dc] = $&xh
   alter @vtn[dc] = $&xhn
-  tran 10p 45n
+  tran 10p 145n
   let cl = v(cmp)[length(time) - 1]
   if cl gt 0.5 * vh
     let hi = x
