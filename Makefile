@@ -12,11 +12,11 @@ LEAVES := tia_pair gain_stage bias offset_dac strongarm
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 PY := build/venv/bin/python
 PYTHON_SYS ?= /usr/bin/python3
-BENCHES := ac psrr noise tia_loop dac cal
+BENCHES := ac ac_rload psrr noise tia_loop dac sat bias cal
 COSIM := build/cosim/sar_cal_cosim.so
 RTL := rtl/sar_cal.sv rtl/sar_cal_cosim.sv
 
-.PHONY: all netlists cosim venv typical test logic clean
+.PHONY: all netlists cosim venv typical test logic plots clean
 all: netlists cosim venv typical
 
 netlists: $(NETLISTS)
@@ -65,3 +65,8 @@ test: netlists cosim venv
 
 clean:
 	rm -rf build
+
+# The datasheet's curves (generated PNGs in docs/) from the typical-corner runs.
+plots: netlists cosim venv
+	@for b in ac ac_rload tia_loop cal; do signoff sim signoff/rx.toml $$b --corner tt --samples 0 | grep -E "^$$b tt:" || exit 1; done
+	$(PY) docs/plots.py

@@ -166,16 +166,16 @@ let lo = 0.3e-6
 let hi = 60e-6
 let k = 0
 let err = 1
-while k < 40
+while k lt 40
   let mid = sqrt(lo * hi)
   alterparam rl_l = $&mid
   reset
   ac lin 1 1e6 1e6
   let err = db(v(outp) - v(outn)) - {target_db}
-  if abs(err) < 0.02
+  if abs(err) lt 0.02
     break
   end
-  if err < 0
+  if err lt 0
     let lo = mid
   else
     let hi = mid

@@ -9,7 +9,7 @@ set num_threads=1
 save outp outn
 echo "code half vdiff" > dac.dat
 let k = 0
-while k < 32
+while k lt 32
   alterparam code = $&k
   reset
   op

@@ -4,11 +4,11 @@ K {}
 V {}
 S {}
 E {}
-T {offset_dac: 5-bit binary current-steering trim DAC (31 x 1 uA + 0.5 uA half cell)} -400 -500 0 0 0 0.3 0.3 {}
-T {Every unit is a separate W=1u L=4u PMOS at vb_dac (bias holds 8 such units at 8 uA): one mismatch draw each.} -400 -460 0 0 0 0.2 0.2 {}
-T {Each bit group feeds one PMOS pair that steers its current to idac_r (bit=1) or idac_m (bit=0): total current is constant.} -400 -430 0 0 0 0.2 0.2 {}
-T {Switch gates swing 0/vdd from the code pin and its local inverter. Each switch pair sits in its own n-well tied to} -400 -400 0 0 0 0.2 0.2 {}
-T {its source node n_k (no body effect): n_k stays one V_SG above 0 V and the units keep V_SD > V_DSAT at ss_cold.} -400 -370 0 0 0 0.2 0.2 {}
+T {offset_dac: 5-bit binary current-steering trim DAC (31 x 1 uA + 0.5 uA half cell)} -400 -500 0 0 0.3 0.3 {}
+T {Every unit is a separate W=1u L=4u PMOS at vb_dac (bias holds 8 such units at 8 uA): one mismatch draw each.} -400 -460 0 0 0.2 0.2 {}
+T {Each bit group feeds one PMOS pair that steers its current to idac_r (bit=1) or idac_m (bit=0): total current is constant.} -400 -430 0 0 0.2 0.2 {}
+T {Switch gates swing 0/vdd from the code pin and its local inverter. Each switch pair sits in its own n-well tied to} -400 -400 0 0 0.2 0.2 {}
+T {its source node n_k (no body effect): n_k stays one V_SG above 0 V and the units keep V_SD > V_DSAT at ss_cold.} -400 -370 0 0 0.2 0.2 {}
 C {ipin.sym} -400 -330 0 0 {name=p1 lab=code4}
 C {ipin.sym} -400 -300 0 0 {name=p2 lab=code3}
 C {ipin.sym} -400 -270 0 0 {name=p3 lab=code2}
@@ -20,13 +20,13 @@ C {iopin.sym} -400 -120 0 0 {name=p8 lab=idac_m}
 C {iopin.sym} -400 -90 0 0 {name=p9 lab=idac_r}
 C {iopin.sym} -400 -60 0 0 {name=p10 lab=vdd}
 C {iopin.sym} -400 -30 0 0 {name=p11 lab=vss}
-T {bit 4: 16 unit(s), steered by code4} -400 -60 0 0 0 0.2 0.2 {}
+T {bit 4: 16 unit(s), steered by code4} -400 -60 0 0 0.2 0.2 {}
 C {pmos_lv.sym} -350 0 0 0 {name=MPI4 w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {lab_pin.sym} -330 -30 0 1 {name=l1 lab=code4_b}
 C {lab_pin.sym} -370 0 0 0 {name=l2 lab=code4}
 C {lab_pin.sym} -330 30 0 1 {name=l3 lab=vdd}
 C {lab_pin.sym} -330 0 0 1 {name=l4 lab=vdd}
-T {MPI4: 1/0.13, complement for the idac_r switch; min size, drives one switch gate} -290 -20 0 0 0 0.15 0.15 {}
+T {MPI4: 1/0.13, complement for the idac_r switch; min size, drives one switch gate} -290 -20 0 0 0.15 0.15 {}
 C {nmos_lv.sym} -350 120 0 0 {name=MNI4 w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
 C {lab_pin.sym} -330 90 0 1 {name=l5 lab=code4_b}
 C {lab_pin.sym} -370 120 0 0 {name=l6 lab=code4}
@@ -37,19 +37,19 @@ C {lab_pin.sym} -130 -30 0 1 {name=l9 lab=idac_m}
 C {lab_pin.sym} -170 0 0 0 {name=l10 lab=code4}
 C {lab_pin.sym} -130 30 0 1 {name=l11 lab=n4}
 C {lab_pin.sym} -130 0 0 1 {name=l12 lab=n4}
-T {MSM4: 2/0.13, to idac_m when code4=0; 16 uA at ~8 uA/um; drain-side swing small, source node sits one V_SG above 0 V gate} -90 -20 0 0 0 0.15 0.15 {}
+T {MSM4: 2/0.13, to idac_m when code4=0; 16 uA at ~8 uA/um; drain-side swing small, source node sits one V_SG above 0 V gate} -90 -20 0 0 0.15 0.15 {}
 C {pmos_lv.sym} -150 120 0 0 {name=MSR4 w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
 C {lab_pin.sym} -130 90 0 1 {name=l13 lab=idac_r}
 C {lab_pin.sym} -170 120 0 0 {name=l14 lab=code4_b}
 C {lab_pin.sym} -130 150 0 1 {name=l15 lab=n4}
 C {lab_pin.sym} -130 120 0 1 {name=l16 lab=n4}
-T {MSR4: 2/0.13, to idac_r when code4=1; equal to MSM4} -90 100 0 0 0 0.15 0.15 {}
+T {MSR4: 2/0.13, to idac_r when code4=1; equal to MSM4} -90 100 0 0 0.15 0.15 {}
 C {pmos_lv.sym} 450 0 0 0 {name=MU4_0 w=1u l=4u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {lab_pin.sym} 470 -30 0 1 {name=l17 lab=n4}
 C {lab_pin.sym} 430 0 0 0 {name=l18 lab=vb_dac}
 C {lab_pin.sym} 470 30 0 1 {name=l19 lab=vdd}
 C {lab_pin.sym} 470 0 0 1 {name=l20 lab=vdd}
-T {MU4_0: 1/4, 1/4 unit: 1 uA, L=4u for r_out and matching (sigma dI/I ~2 %)} 510 -20 0 0 0 0.15 0.15 {}
+T {MU4_0: 1/4, 1/4 unit: 1 uA, L=4u for r_out and matching (sigma dI/I ~2 %)} 510 -20 0 0 0.15 0.15 {}
 C {pmos_lv.sym} 630 0 0 0 {name=MU4_1 w=1u l=4u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {lab_pin.sym} 650 -30 0 1 {name=l21 lab=n4}
 C {lab_pin.sym} 610 0 0 0 {name=l22 lab=vb_dac}
@@ -125,13 +125,13 @@ C {lab_pin.sym} 1730 90 0 1 {name=l77 lab=n4}
 C {lab_pin.sym} 1690 120 0 0 {name=l78 lab=vb_dac}
 C {lab_pin.sym} 1730 150 0 1 {name=l79 lab=vdd}
 C {lab_pin.sym} 1730 120 0 1 {name=l80 lab=vdd}
-T {bit 3: 8 unit(s), steered by code3} -400 340 0 0 0 0.2 0.2 {}
+T {bit 3: 8 unit(s), steered by code3} -400 340 0 0 0.2 0.2 {}
 C {pmos_lv.sym} -350 400 0 0 {name=MPI3 w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {lab_pin.sym} -330 370 0 1 {name=l81 lab=code3_b}
 C {lab_pin.sym} -370 400 0 0 {name=l82 lab=code3}
 C {lab_pin.sym} -330 430 0 1 {name=l83 lab=vdd}
 C {lab_pin.sym} -330 400 0 1 {name=l84 lab=vdd}
-T {MPI3: 1/0.13, complement for the idac_r switch; min size, drives one switch gate} -290 380 0 0 0 0.15 0.15 {}
+T {MPI3: 1/0.13, complement for the idac_r switch; min size, drives one switch gate} -290 380 0 0 0.15 0.15 {}
 C {nmos_lv.sym} -350 520 0 0 {name=MNI3 w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
 C {lab_pin.sym} -330 490 0 1 {name=l85 lab=code3_b}
 C {lab_pin.sym} -370 520 0 0 {name=l86 lab=code3}
@@ -142,19 +142,19 @@ C {lab_pin.sym} -130 370 0 1 {name=l89 lab=idac_m}
 C {lab_pin.sym} -170 400 0 0 {name=l90 lab=code3}
 C {lab_pin.sym} -130 430 0 1 {name=l91 lab=n3}
 C {lab_pin.sym} -130 400 0 1 {name=l92 lab=n3}
-T {MSM3: 1/0.13, to idac_m when code3=0; 8 uA, same density as bit 4} -90 380 0 0 0 0.15 0.15 {}
+T {MSM3: 1/0.13, to idac_m when code3=0; 8 uA, same density as bit 4} -90 380 0 0 0.15 0.15 {}
 C {pmos_lv.sym} -150 520 0 0 {name=MSR3 w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {lab_pin.sym} -130 490 0 1 {name=l93 lab=idac_r}
 C {lab_pin.sym} -170 520 0 0 {name=l94 lab=code3_b}
 C {lab_pin.sym} -130 550 0 1 {name=l95 lab=n3}
 C {lab_pin.sym} -130 520 0 1 {name=l96 lab=n3}
-T {MSR3: 1/0.13, to idac_r when code3=1; equal to MSM3} -90 500 0 0 0 0.15 0.15 {}
+T {MSR3: 1/0.13, to idac_r when code3=1; equal to MSM3} -90 500 0 0 0.15 0.15 {}
 C {pmos_lv.sym} 450 400 0 0 {name=MU3_0 w=1u l=4u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {lab_pin.sym} 470 370 0 1 {name=l97 lab=n3}
 C {lab_pin.sym} 430 400 0 0 {name=l98 lab=vb_dac}
 C {lab_pin.sym} 470 430 0 1 {name=l99 lab=vdd}
 C {lab_pin.sym} 470 400 0 1 {name=l100 lab=vdd}
-T {MU3_0: 1/4, 1/4 unit: 1 uA, L=4u for r_out and matching (sigma dI/I ~2 %)} 510 380 0 0 0 0.15 0.15 {}
+T {MU3_0: 1/4, 1/4 unit: 1 uA, L=4u for r_out and matching (sigma dI/I ~2 %)} 510 380 0 0 0.15 0.15 {}
 C {pmos_lv.sym} 630 400 0 0 {name=MU3_1 w=1u l=4u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {lab_pin.sym} 650 370 0 1 {name=l101 lab=n3}
 C {lab_pin.sym} 610 400 0 0 {name=l102 lab=vb_dac}
@@ -190,13 +190,13 @@ C {lab_pin.sym} 1730 370 0 1 {name=l125 lab=n3}
 C {lab_pin.sym} 1690 400 0 0 {name=l126 lab=vb_dac}
 C {lab_pin.sym} 1730 430 0 1 {name=l127 lab=vdd}
 C {lab_pin.sym} 1730 400 0 1 {name=l128 lab=vdd}
-T {bit 2: 4 unit(s), steered by code2} -400 740 0 0 0 0.2 0.2 {}
+T {bit 2: 4 unit(s), steered by code2} -400 740 0 0 0.2 0.2 {}
 C {pmos_lv.sym} -350 800 0 0 {name=MPI2 w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {lab_pin.sym} -330 770 0 1 {name=l129 lab=code2_b}
 C {lab_pin.sym} -370 800 0 0 {name=l130 lab=code2}
 C {lab_pin.sym} -330 830 0 1 {name=l131 lab=vdd}
 C {lab_pin.sym} -330 800 0 1 {name=l132 lab=vdd}
-T {MPI2: 1/0.13, complement for the idac_r switch; min size, drives one switch gate} -290 780 0 0 0 0.15 0.15 {}
+T {MPI2: 1/0.13, complement for the idac_r switch; min size, drives one switch gate} -290 780 0 0 0.15 0.15 {}
 C {nmos_lv.sym} -350 920 0 0 {name=MNI2 w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
 C {lab_pin.sym} -330 890 0 1 {name=l133 lab=code2_b}
 C {lab_pin.sym} -370 920 0 0 {name=l134 lab=code2}
@@ -207,19 +207,19 @@ C {lab_pin.sym} -130 770 0 1 {name=l137 lab=idac_m}
 C {lab_pin.sym} -170 800 0 0 {name=l138 lab=code2}
 C {lab_pin.sym} -130 830 0 1 {name=l139 lab=n2}
 C {lab_pin.sym} -130 800 0 1 {name=l140 lab=n2}
-T {MSM2: 0.5/0.13, to idac_m when code2=0; 4 uA} -90 780 0 0 0 0.15 0.15 {}
+T {MSM2: 0.5/0.13, to idac_m when code2=0; 4 uA} -90 780 0 0 0.15 0.15 {}
 C {pmos_lv.sym} -150 920 0 0 {name=MSR2 w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
 C {lab_pin.sym} -130 890 0 1 {name=l141 lab=idac_r}
 C {lab_pin.sym} -170 920 0 0 {name=l142 lab=code2_b}
 C {lab_pin.sym} -130 950 0 1 {name=l143 lab=n2}
 C {lab_pin.sym} -130 920 0 1 {name=l144 lab=n2}
-T {MSR2: 0.5/0.13, to idac_r when code2=1; equal to MSM2} -90 900 0 0 0 0.15 0.15 {}
+T {MSR2: 0.5/0.13, to idac_r when code2=1; equal to MSM2} -90 900 0 0 0.15 0.15 {}
 C {pmos_lv.sym} 450 800 0 0 {name=MU2_0 w=1u l=4u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {lab_pin.sym} 470 770 0 1 {name=l145 lab=n2}
 C {lab_pin.sym} 430 800 0 0 {name=l146 lab=vb_dac}
 C {lab_pin.sym} 470 830 0 1 {name=l147 lab=vdd}
 C {lab_pin.sym} 470 800 0 1 {name=l148 lab=vdd}
-T {MU2_0: 1/4, 1/4 unit: 1 uA, L=4u for r_out and matching (sigma dI/I ~2 %)} 510 780 0 0 0 0.15 0.15 {}
+T {MU2_0: 1/4, 1/4 unit: 1 uA, L=4u for r_out and matching (sigma dI/I ~2 %)} 510 780 0 0 0.15 0.15 {}
 C {pmos_lv.sym} 630 800 0 0 {name=MU2_1 w=1u l=4u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {lab_pin.sym} 650 770 0 1 {name=l149 lab=n2}
 C {lab_pin.sym} 610 800 0 0 {name=l150 lab=vb_dac}
@@ -235,13 +235,13 @@ C {lab_pin.sym} 1010 770 0 1 {name=l157 lab=n2}
 C {lab_pin.sym} 970 800 0 0 {name=l158 lab=vb_dac}
 C {lab_pin.sym} 1010 830 0 1 {name=l159 lab=vdd}
 C {lab_pin.sym} 1010 800 0 1 {name=l160 lab=vdd}
-T {bit 1: 2 unit(s), steered by code1} -400 1140 0 0 0 0.2 0.2 {}
+T {bit 1: 2 unit(s), steered by code1} -400 1140 0 0 0.2 0.2 {}
 C {pmos_lv.sym} -350 1200 0 0 {name=MPI1 w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {lab_pin.sym} -330 1170 0 1 {name=l161 lab=code1_b}
 C {lab_pin.sym} -370 1200 0 0 {name=l162 lab=code1}
 C {lab_pin.sym} -330 1230 0 1 {name=l163 lab=vdd}
 C {lab_pin.sym} -330 1200 0 1 {name=l164 lab=vdd}
-T {MPI1: 1/0.13, complement for the idac_r switch; min size, drives one switch gate} -290 1180 0 0 0 0.15 0.15 {}
+T {MPI1: 1/0.13, complement for the idac_r switch; min size, drives one switch gate} -290 1180 0 0 0.15 0.15 {}
 C {nmos_lv.sym} -350 1320 0 0 {name=MNI1 w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
 C {lab_pin.sym} -330 1290 0 1 {name=l165 lab=code1_b}
 C {lab_pin.sym} -370 1320 0 0 {name=l166 lab=code1}
@@ -252,31 +252,31 @@ C {lab_pin.sym} -130 1170 0 1 {name=l169 lab=idac_m}
 C {lab_pin.sym} -170 1200 0 0 {name=l170 lab=code1}
 C {lab_pin.sym} -130 1230 0 1 {name=l171 lab=n1}
 C {lab_pin.sym} -130 1200 0 1 {name=l172 lab=n1}
-T {MSM1: 0.5/0.13, to idac_m when code1=0; 2 uA, kept at 0.5u (min-ish, low feedthrough)} -90 1180 0 0 0 0.15 0.15 {}
+T {MSM1: 0.5/0.13, to idac_m when code1=0; 2 uA, kept at 0.5u (min-ish, low feedthrough)} -90 1180 0 0 0.15 0.15 {}
 C {pmos_lv.sym} -150 1320 0 0 {name=MSR1 w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
 C {lab_pin.sym} -130 1290 0 1 {name=l173 lab=idac_r}
 C {lab_pin.sym} -170 1320 0 0 {name=l174 lab=code1_b}
 C {lab_pin.sym} -130 1350 0 1 {name=l175 lab=n1}
 C {lab_pin.sym} -130 1320 0 1 {name=l176 lab=n1}
-T {MSR1: 0.5/0.13, to idac_r when code1=1; equal to MSM1} -90 1300 0 0 0 0.15 0.15 {}
+T {MSR1: 0.5/0.13, to idac_r when code1=1; equal to MSM1} -90 1300 0 0 0.15 0.15 {}
 C {pmos_lv.sym} 450 1200 0 0 {name=MU1_0 w=1u l=4u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {lab_pin.sym} 470 1170 0 1 {name=l177 lab=n1}
 C {lab_pin.sym} 430 1200 0 0 {name=l178 lab=vb_dac}
 C {lab_pin.sym} 470 1230 0 1 {name=l179 lab=vdd}
 C {lab_pin.sym} 470 1200 0 1 {name=l180 lab=vdd}
-T {MU1_0: 1/4, 1/4 unit: 1 uA, L=4u for r_out and matching (sigma dI/I ~2 %)} 510 1180 0 0 0 0.15 0.15 {}
+T {MU1_0: 1/4, 1/4 unit: 1 uA, L=4u for r_out and matching (sigma dI/I ~2 %)} 510 1180 0 0 0.15 0.15 {}
 C {pmos_lv.sym} 630 1200 0 0 {name=MU1_1 w=1u l=4u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {lab_pin.sym} 650 1170 0 1 {name=l181 lab=n1}
 C {lab_pin.sym} 610 1200 0 0 {name=l182 lab=vb_dac}
 C {lab_pin.sym} 650 1230 0 1 {name=l183 lab=vdd}
 C {lab_pin.sym} 650 1200 0 1 {name=l184 lab=vdd}
-T {bit 0: 1 unit(s), steered by code0} -400 1540 0 0 0 0.2 0.2 {}
+T {bit 0: 1 unit(s), steered by code0} -400 1540 0 0 0.2 0.2 {}
 C {pmos_lv.sym} -350 1600 0 0 {name=MPI0 w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {lab_pin.sym} -330 1570 0 1 {name=l185 lab=code0_b}
 C {lab_pin.sym} -370 1600 0 0 {name=l186 lab=code0}
 C {lab_pin.sym} -330 1630 0 1 {name=l187 lab=vdd}
 C {lab_pin.sym} -330 1600 0 1 {name=l188 lab=vdd}
-T {MPI0: 1/0.13, complement for the idac_r switch; min size, drives one switch gate} -290 1580 0 0 0 0.15 0.15 {}
+T {MPI0: 1/0.13, complement for the idac_r switch; min size, drives one switch gate} -290 1580 0 0 0.15 0.15 {}
 C {nmos_lv.sym} -350 1720 0 0 {name=MNI0 w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
 C {lab_pin.sym} -330 1690 0 1 {name=l189 lab=code0_b}
 C {lab_pin.sym} -370 1720 0 0 {name=l190 lab=code0}
@@ -287,26 +287,26 @@ C {lab_pin.sym} -130 1570 0 1 {name=l193 lab=idac_m}
 C {lab_pin.sym} -170 1600 0 0 {name=l194 lab=code0}
 C {lab_pin.sym} -130 1630 0 1 {name=l195 lab=n0}
 C {lab_pin.sym} -130 1600 0 1 {name=l196 lab=n0}
-T {MSM0: 0.5/0.13, to idac_m when code0=0; 1 uA} -90 1580 0 0 0 0.15 0.15 {}
+T {MSM0: 0.5/0.13, to idac_m when code0=0; 1 uA} -90 1580 0 0 0.15 0.15 {}
 C {pmos_lv.sym} -150 1720 0 0 {name=MSR0 w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
 C {lab_pin.sym} -130 1690 0 1 {name=l197 lab=idac_r}
 C {lab_pin.sym} -170 1720 0 0 {name=l198 lab=code0_b}
 C {lab_pin.sym} -130 1750 0 1 {name=l199 lab=n0}
 C {lab_pin.sym} -130 1720 0 1 {name=l200 lab=n0}
-T {MSR0: 0.5/0.13, to idac_r when code0=1; equal to MSM0} -90 1700 0 0 0 0.15 0.15 {}
+T {MSR0: 0.5/0.13, to idac_r when code0=1; equal to MSM0} -90 1700 0 0 0.15 0.15 {}
 C {pmos_lv.sym} 450 1600 0 0 {name=MU0_0 w=1u l=4u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {lab_pin.sym} 470 1570 0 1 {name=l201 lab=n0}
 C {lab_pin.sym} 430 1600 0 0 {name=l202 lab=vb_dac}
 C {lab_pin.sym} 470 1630 0 1 {name=l203 lab=vdd}
 C {lab_pin.sym} 470 1600 0 1 {name=l204 lab=vdd}
-T {MU0_0: 1/4, 1/4 unit: 1 uA, L=4u for r_out and matching (sigma dI/I ~2 %)} 510 1580 0 0 0 0.15 0.15 {}
-T {half cell: 0.5 uA; half=1 steers it to idac_m (Vdiff down 1/2 LSB), half=0 to idac_r} -400 1940 0 0 0 0.2 0.2 {}
+T {MU0_0: 1/4, 1/4 unit: 1 uA, L=4u for r_out and matching (sigma dI/I ~2 %)} 510 1580 0 0 0.15 0.15 {}
+T {half cell: 0.5 uA; half=1 steers it to idac_m (Vdiff down 1/2 LSB), half=0 to idac_r} -400 1940 0 0 0.2 0.2 {}
 C {pmos_lv.sym} -350 2000 0 0 {name=MPIH w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {lab_pin.sym} -330 1970 0 1 {name=l205 lab=half_b}
 C {lab_pin.sym} -370 2000 0 0 {name=l206 lab=half}
 C {lab_pin.sym} -330 2030 0 1 {name=l207 lab=vdd}
 C {lab_pin.sym} -330 2000 0 1 {name=l208 lab=vdd}
-T {MPIH: 1/0.13, complement of half} -290 1980 0 0 0 0.15 0.15 {}
+T {MPIH: 1/0.13, complement of half} -290 1980 0 0 0.15 0.15 {}
 C {nmos_lv.sym} -350 2120 0 0 {name=MNIH w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
 C {lab_pin.sym} -330 2090 0 1 {name=l209 lab=half_b}
 C {lab_pin.sym} -370 2120 0 0 {name=l210 lab=half}
@@ -317,16 +317,16 @@ C {lab_pin.sym} -130 1970 0 1 {name=l213 lab=idac_m}
 C {lab_pin.sym} -170 2000 0 0 {name=l214 lab=half_b}
 C {lab_pin.sym} -130 2030 0 1 {name=l215 lab=nh}
 C {lab_pin.sym} -130 2000 0 1 {name=l216 lab=nh}
-T {MSHM: 0.5/0.13, to idac_m when half=1} -90 1980 0 0 0 0.15 0.15 {}
+T {MSHM: 0.5/0.13, to idac_m when half=1} -90 1980 0 0 0.15 0.15 {}
 C {pmos_lv.sym} -150 2120 0 0 {name=MSHR w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
 C {lab_pin.sym} -130 2090 0 1 {name=l217 lab=idac_r}
 C {lab_pin.sym} -170 2120 0 0 {name=l218 lab=half}
 C {lab_pin.sym} -130 2150 0 1 {name=l219 lab=nh}
 C {lab_pin.sym} -130 2120 0 1 {name=l220 lab=nh}
-T {MSHR: 0.5/0.13, to idac_r when half=0} -90 2100 0 0 0 0.15 0.15 {}
+T {MSHR: 0.5/0.13, to idac_r when half=0} -90 2100 0 0 0.15 0.15 {}
 C {pmos_lv.sym} 450 2000 0 0 {name=MUH w=0.5u l=4u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
 C {lab_pin.sym} 470 1970 0 1 {name=l221 lab=nh}
 C {lab_pin.sym} 430 2000 0 0 {name=l222 lab=vb_dac}
 C {lab_pin.sym} 470 2030 0 1 {name=l223 lab=vdd}
 C {lab_pin.sym} 470 2000 0 1 {name=l224 lab=vdd}
-T {MUH: 0.5/4, half of a unit's width at the same L: 0.5 uA} 510 1980 0 0 0 0.15 0.15 {}
+T {MUH: 0.5/4, half of a unit's width at the same L: 0.5 uA} 510 1980 0 0 0.15 0.15 {}

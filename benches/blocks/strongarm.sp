@@ -4,15 +4,21 @@ strongarm block bench: decision time, +/-1 mV decisions, kickback, supply curren
 * edges, high first (reset), falling at 25 ns + k*50 ns; cmp_en = 1.
 * Part A: differential input alternating +1 mV, -1 mV, ... (changed at 30 ns + k*50 ns, i.e. after
 *   each decision, 45 ns before the next), 8 decisions: ok, t_decide_ns, kickback_mv, i_avg_ua.
-* Part B: cmp_en = 0 with the clock running: i_idle_ua and a check that cmp holds.
+* Part B: one +1 mV decision, then cmp_en = 0 from 40 ns with the clock and the input running:
+*   i_idle_ua and idle_hold_ok (cmp holds its 1).
 * Part C: input offset by a 14-step binary search of a DC input; each trial clocks three decisions
 *   (25, 75, 125 ns) and reads the third, so the offset is the clocked steady state's (kickback
 *   residues included), not a first decision from a DC operating point.
 * Run with --seed N for one mismatch sample (offset_mv is then that sample's offset).
+* t_decide_ns and ok are figures of the nominal run: with --seed, ok = 0 only says that the
+* sample's |offset| exceeds the 1 mV test input, and t_decide_ns is then not a decision time.
 
 Vdd vdd 0 {vdd}
 Vclk clk 0 pulse({vdd} 0 25n 100p 100p 24.9n 50n)
-Ven cmp_en 0 {vdd}
+* cmp_en = vdd - gain * v(ens): gain 0 holds it at vdd (parts A, C); part B sets gain 1 so
+* cmp_en falls at 40 ns, after one decision
+Vens ens 0 pwl(0 0 40n 0 40.1n {vdd})
+Een cmp_en vdd ens 0 0
 .param vcm=0.6
 
 Vcm cm 0 {vcm}
@@ -42,6 +48,8 @@ let ok = 1
 let tdmax = 0
 let kick = 0
 let kickd = 0
+let edges = 0
+let edges_exp = 0
 let tau = 0
 let iavg = 0
 let iidle = 0
@@ -73,6 +81,15 @@ while k le 8
   end
   let k = k + 1
 end
+* glitch check: cmp edges over the run must equal the decisions' toggles (7, or 8 when cmp
+* starts low), i.e. no SR-latch glitch while the latch nodes fall together
+let lv = v(cmp) gt 0.5 * vh
+let n = length(lv)
+let const.edges = mean(abs(lv[1,n-1] - lv[0,n-2])) * (n - 1)
+let const.edges_exp = 8 - lv[0]
+if const.edges ne const.edges_exp
+  let const.ok = 0
+end
 * kickback: the pin's departure from its source, outside 3 ns after each source step
 let quiet = (time gt 5n) * ((time - 30e-9 - 50e-9 * floor((time - 30e-9) / 50e-9)) gt 3e-9)
 let dk = quiet * abs(v(inp) - v(srcp))
@@ -96,17 +113,17 @@ let const.iavg = -1e6 * iav
 destroy tran1
 
 * ---- Part B: idle (cmp_en = 0), clock running ----
-alter @ven[dc] = 0
-tran 5p 200n
-let c0 = v(cmp)[0]
-let dc = abs(v(cmp) - c0)
-if vecmax(dc) gt 0.1 * vh
+alter @een[gain] = -1
+tran 5p 300n
+* the +1 mV decision at 25 ns sets cmp; it must hold from 40 ns on while the input alternates
+let low = (time gt 40e-9) * (v(cmp) lt 0.9 * vh)
+if vecmax(low) gt 0
   let const.holdok = 0
 end
-meas tran iid avg i(vdd) from=50n to=200n
+meas tran iid avg i(vdd) from=60n to=300n
 let const.iidle = -1e6 * iid
 destroy tran1
-alter @ven[dc] = $&vh
+alter @een[gain] = 0
 
 * ---- Part C: offset search, DC differential input x, third decision (125 ns) read ----
 alter @ep[gain] = 0
@@ -135,6 +152,8 @@ setplot const
 let tdns = tdmax * 1e9
 echo "t_decide_ns = $&tdns"
 echo "ok = $&ok"
+echo "cmp_edges = $&edges"
+echo "cmp_edges_expected = $&edges_exp"
 echo "kickback_mv = $&kick"
 echo "kickback_diff_mv = $&kickd"
 echo "tau_iso_ns = $&tau"

@@ -5,13 +5,13 @@
 let cal_code = 0
 let cal_bit = 16
 alterparam half = 1
-while cal_bit > 0.5
+while cal_bit gt 0.5
   let cal_trial = cal_code + cal_bit
   alterparam code = $&cal_trial
   reset
   op
   let cal_vd = v(outp) - v(outn)
-  if cal_vd < 0
+  if cal_vd lt 0
     let cal_code = cal_trial
   end
   let cal_bit = cal_bit / 2

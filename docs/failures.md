@@ -1,0 +1,35 @@
+# Design failures met, with cause and fix
+
+Each entry names the run that showed it. Runs are `signoff sim signoff/rx.toml BENCH --corner C
+--samples 0` unless said; block runs are `python3 benches/blocks/run.py benches/blocks/NAME.sp`.
+
+## F1 — DAC step below 4 mV at ss_hot (dac_step, first cut)
+- Seen: dac at ss_hot printed lsb_mv = 3.79 (tt 4.66, ff_cold 5.30), with the TIA's RF at 2.5 kOhm
+  (ac at tt: zt_dbohm = 67.16, i.e. Zt_diff = 2.28 kOhm, under the architecture's 2.5 kOhm).
+- Cause: the gain stage's gain in the channel is about 1.14, not 1.25, because the TIA output
+  (about 0.56 V at tt) sets a lower input-pair current than the stand-in used in the block bench;
+  the hot corners lose a further 1 dB of Zt. The step is 2 I_u Zt_diff, so the whole window
+  moved low.
+- Fix: RF 1.0/9.4 um -> 1.0/10.3 um rppd (2.75 kOhm), centring the step's corner spread in
+  4-6 mV: dac then printed 5.06 (tt), 4.13 (ss_hot), 5.76 (ff_cold) mV; ac at tt 67.90 dBohm.
+  Noise also gains from the larger RF.
+
+## F2 — The gain stage alone cannot reach 1.45x its resistor-loaded bandwidth (block bench)
+- Seen: benches/blocks/gain_stage.sp printed a stage-alone ratio of 1.09-1.13 (tt, ss_cold,
+  ff_hot).
+- Cause: at 1 mA a side and a gain of 1.25, gm_L is about 4.5 mS and the resistor-loaded stage
+  alone already reaches about 3 GHz, near M_L's own f_T; the active inductor's added
+  capacitance eats most of the lift there.
+- Fix: none needed for the row, which the specification takes on the whole channel (the stage
+  in its place): the AI is tuned to lift the TIA's roll-off (the stage alone peaks about
+  2.5 dB near 2.5 GHz), and ac_rload on the channel printed bw_ratio = 1.63 at tt.
+
+## F3 — Triodes off at ss_cold (R1)
+- Seen: bias at ss_cold printed vtune = 0 V and r_triode = 17.9 kOhm: at an output common mode
+  of 0.455 V the triode PMOS are nearly off even with their gates at 0 V.
+- Cause: the output common mode at ss_cold (vdd 1.08 V, V_SG of M_L at its density) is lower
+  than the plan's 0.52-0.56 V; the triode's resistance is steep there (tool notes: 52 kOhm at a
+  0.45 V source).
+- Fix: the recorded design decision of the plan's risks: an rppd RB (2.1 kOhm) across each
+  side's triode branches bounds the AI's gate resistance (r_ai = 1.96 kOhm at ss_cold against
+  1.54 kOhm at tt); ac at ss_cold printed no peaking.
