@@ -2,6 +2,7 @@
 # the typical-corner figures, and the tests with sign-off.
 #
 #   make          netlists, cosim library, then every bench at tt (no mismatch) via signoff sim
+#                 (about 8 minutes: powerup alone is a 60 us transient)
 #   make test     pytest of the measurement code, then `signoff run signoff/rx.toml`,
 #                 then the pending list
 #   make logic    the Icarus reset test of sar_cal (bench `logic`)
@@ -12,7 +13,7 @@ LEAVES := tia_pair gain_stage bias offset_dac strongarm
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 PY := build/venv/bin/python
 PYTHON_SYS ?= /usr/bin/python3
-BENCHES := ac ac_rload psrr noise tia_loop dac sat bias cal
+BENCHES := ac ac_rload psrr noise tia_loop dac sat bias comparator cal powerup
 COSIM := build/cosim/sar_cal_cosim.so
 RTL := rtl/sar_cal.sv rtl/sar_cal_cosim.sv
 
@@ -50,7 +51,8 @@ $(PY): requirements.txt
 
 # Every bench once at the typical corner, without mismatch.
 typical: netlists cosim venv
-	@for b in $(BENCHES); do signoff sim signoff/rx.toml $$b --corner tt --samples 0 | grep -E "^$$b tt:" || exit 1; done
+	@for b in $(BENCHES); do signoff sim signoff/rx.toml $$b --corner tt --samples 0 | grep -E "^$$b tt[ :]" || exit 1; done
+	@$(MAKE) -s logic
 
 # The Icarus reset test of the logic: prints its failing checks and "failures = N".
 logic:
@@ -68,5 +70,5 @@ clean:
 
 # The datasheet's curves (generated PNGs in docs/) from the typical-corner runs.
 plots: netlists cosim venv
-	@for b in ac ac_rload tia_loop cal; do signoff sim signoff/rx.toml $$b --corner tt --samples 0 | grep -E "^$$b tt:" || exit 1; done
+	@for b in ac ac_rload tia_loop cal; do signoff sim signoff/rx.toml $$b --corner tt --samples 0 | grep -E "^$$b tt[ :]" || exit 1; done
 	$(PY) docs/plots.py

@@ -18,7 +18,7 @@ C {iopin.sym} -600 -370 0 0 {name=p7 lab=vss}
 C {sg13g2_pr/rppd.sym} -300 -300 0 0 {name=RIP w=0.5e-6 l=14.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -300 -330 0 1 {name=l1 lab=inp}
 C {lab_pin.sym} -300 -270 0 1 {name=l2 lab=gp}
-T {RIP: 0.5/14.5 um: ~7.6 kOhm; with CGP and the pair gate (~1 pF on) tau ~7.9 ns at tt, 9.3 ns at ss_cold (0.5/16 gave 10.2 ns there, over the 10 ns bound)} -260 -320 0 0 0.15 0.15 {}
+T {RIP: 0.5/14.5 um: ~7.6 kOhm; with CGP and the pair gate (~1 pF on) tau 8.2 ns at ss_cold, CM 0.6 V (block bench; 0.5/16 gave 10.2 ns at ss_cold, CM 0.5 V, over the 10 ns bound)} -260 -320 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} -300 -100 0 0 {name=RIN w=0.5e-6 l=14.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -300 -130 0 1 {name=l3 lab=inn}
 C {lab_pin.sym} -300 -70 0 1 {name=l4 lab=gn}

@@ -39,8 +39,6 @@ Vss vss 0 0
 .options method=gear reltol=1e-4
 
 .control
-pre_osdi /opt/pdk/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi
-pre_osdi /opt/pdk/ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi
 set num_threads=1
 setplot const
 let vh = 1.0 * @vdd[dc]

@@ -79,9 +79,6 @@ cgmi  tmi 0 {cgs2}
 cgri  tri 0 {cgs2}
 
 .control
-pre_osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi
-pre_osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103_nqs.osdi
-pre_osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi
 set num_threads=1
 save v(pda) v(tma) v(inra) v(tra) i(vdda) v(vdda) v(trr) v(fbv) v(pdv) i(vprb)
 save @n.xa.xm1m.nsg13_lv_nmos[vsat] @n.xa.xm3m.nsg13_lv_pmos[vsat] @n.xa.xm1m.nsg13_lv_nmos[gm]
