@@ -79,17 +79,29 @@ def reference_gain_stage(netlist: str) -> str:
     return netlist[: mt.start()] + "\n".join(kept) + netlist[mt.end():]
 
 
+def inline(path: pathlib.Path) -> str:
+    """A deck fragment with its `.include $ROOT/...` lines replaced by the files' text,
+    as signoff inlines them for plain decks."""
+    out = []
+    for line in path.read_text().splitlines():
+        mt = re.match(r"^\.include\s+\$ROOT/(\S+)", line, re.I)
+        out.append(inline(ROOT / mt.group(1)) if mt else line)
+    return "\n".join(out)
+
+
 def bench_text() -> str:
-    """rx_channel and the bench conditions, as the plain decks include them."""
-    parts = [
-        (ROOT / "spice/rx_channel.spice").read_text(),
+    """rx_channel and the bench conditions with the idle logic, as the plain decks include them."""
+    return "\n".join([
+        inline(ROOT / "spice/rx_channel.spice"),
         ".param acsig=1 acvdd=0",
-        (ROOT / "benches/common/conditions.inc").read_text(),
-        (ROOT / "benches/common/channel.inc").read_text().replace(
-            ".include $ROOT/benches/common/conditions.inc", ""),
+        inline(ROOT / "benches/common/channel.inc"),
         "xrx vdd 0 ibias pd outp outn clk cmp_en cmp c4 c3 c2 c1 c0 half rx_channel",
-    ]
-    return "\n".join(parts) + "\n"
+    ]) + "\n"
+
+
+def ac_sweep(name: str) -> str:
+    """Control lines: the AC sweep of Zt (1 A of signal) into NAME.dat."""
+    return f"ac dec 50 1e6 10e9\nlet zt = v(outp) - v(outn)\nwrdata {name}.dat zt"
 
 
 GS = "xrx.xcore.xgs"
@@ -135,9 +147,7 @@ echo "ai_i_ml_p = $&i_ml_p"
 echo "ai_i_ml_n = $&i_ml_n"
 echo "ai_i_bleed_p = $&i_b_p"
 echo "ai_i_bleed_n = $&i_b_n"
-ac dec 50 1e6 10e9
-let zt = v(outp) - v(outn)
-wrdata ai.dat zt
+{ac_sweep("ai")}
 .endc
 .end
 """
@@ -186,9 +196,7 @@ echo "ref_match_db = $&err"
 echo "ref_rl_l = $&mid"
 op
 {op_lines("ref_")}
-ac dec 50 1e6 10e9
-let zt = v(outp) - v(outn)
-wrdata ref.dat zt
+{ac_sweep("ref")}
 .endc
 .end
 """
