@@ -19,7 +19,7 @@
 .subckt rx_channel_core vdd vss ibias pd fb_m outp outn clk cmp_en cmp code4 code3 code2 code1 code0 half
 xtia  pd in_r fb_m in_r tia_m tia_r vbp_tia vdd vss tia_pair
 xgs   tia_m tia_r outp outn vtune vb_bleed vcm vdd vss gain_stage
-xbias ibias vcm vbp_tia vtune vb_bleed vb_dac vdd vss bias
+xbias ibias vcm vbp_tia vtune vtune vb_bleed vb_dac vdd vss bias
 xdac  code4 code3 code2 code1 code0 half vb_dac pd in_r vdd vss offset_dac
 xcmp  outp outn clk cmp_en cmp vdd vss strongarm
 .ends rx_channel_core

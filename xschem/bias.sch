@@ -9,6 +9,7 @@ C {ipin.sym} -200 -440 0 0 {name=p1 lab=ibias}
 C {ipin.sym} -200 -410 0 0 {name=p2 lab=vcm}
 C {opin.sym} -200 -380 0 0 {name=p3 lab=vbp_tia}
 C {opin.sym} -200 -350 0 0 {name=p4 lab=vtune}
+C {ipin.sym} -200 -200 0 0 {name=p9 lab=vtune_fb}
 C {opin.sym} -200 -320 0 0 {name=p5 lab=vb_bleed}
 C {opin.sym} -200 -290 0 0 {name=p6 lab=vb_dac}
 C {iopin.sym} -200 -260 0 0 {name=p7 lab=vdd}
@@ -195,7 +196,7 @@ C {lab_pin.sym} 2020 900 0 1 {name=l114 lab=vdd}
 T {MREP: 5/0.13 ng=1. M_L replica: one 5 um finger of M_L at ~33 uA, ~7 uA/um} 2060 890 0 0 0.15 0.15 {}
 C {pmos_lv.sym} 2000 1050 0 0 {name=MT w=4u l=0.5u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u}
 C {lab_pin.sym} 2020 1020 0 1 {name=l115 lab=dt}
-C {lab_pin.sym} 1980 1050 0 0 {name=l116 lab=vtune}
+C {lab_pin.sym} 1980 1050 0 0 {name=l116 lab=vtune_fb}
 C {lab_pin.sym} 2020 1080 0 1 {name=l117 lab=vrep}
 C {lab_pin.sym} 2020 1050 0 1 {name=l118 lab=vrep}
 T {MT: 4/0.5 ng=1. copy of one triode branch} 2060 1040 0 0 0.15 0.15 {}

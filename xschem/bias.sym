@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -20 80 -20 {}
-L 4 -80 160 80 160 {}
-L 4 -80 -20 -80 160 {}
-L 4 80 -20 80 160 {}
+L 4 -80 180 80 180 {}
+L 4 -80 -20 -80 180 {}
+L 4 80 -20 80 180 {}
 L 4 -100 0 -80 0 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=ibias dir=in}
 T {ibias} -75 -6 0 0 0.15 0.15 {}
@@ -24,16 +24,19 @@ L 4 -100 60 -80 60 {}
 B 5 -102.5 57.5 -97.5 62.5 {name=vtune dir=out}
 T {vtune} -75 54 0 0 0.15 0.15 {}
 L 4 -100 80 -80 80 {}
-B 5 -102.5 77.5 -97.5 82.5 {name=vb_bleed dir=out}
-T {vb_bleed} -75 74 0 0 0.15 0.15 {}
+B 5 -102.5 77.5 -97.5 82.5 {name=vtune_fb dir=in}
+T {vtune_fb} -75 74 0 0 0.15 0.15 {}
 L 4 -100 100 -80 100 {}
-B 5 -102.5 97.5 -97.5 102.5 {name=vb_dac dir=out}
-T {vb_dac} -75 94 0 0 0.15 0.15 {}
+B 5 -102.5 97.5 -97.5 102.5 {name=vb_bleed dir=out}
+T {vb_bleed} -75 94 0 0 0.15 0.15 {}
 L 4 -100 120 -80 120 {}
-B 5 -102.5 117.5 -97.5 122.5 {name=vdd dir=inout}
-T {vdd} -75 114 0 0 0.15 0.15 {}
+B 5 -102.5 117.5 -97.5 122.5 {name=vb_dac dir=out}
+T {vb_dac} -75 114 0 0 0.15 0.15 {}
 L 4 -100 140 -80 140 {}
-B 5 -102.5 137.5 -97.5 142.5 {name=vss dir=inout}
-T {vss} -75 134 0 0 0.15 0.15 {}
+B 5 -102.5 137.5 -97.5 142.5 {name=vdd dir=inout}
+T {vdd} -75 134 0 0 0.15 0.15 {}
+L 4 -100 160 -80 160 {}
+B 5 -102.5 157.5 -97.5 162.5 {name=vss dir=inout}
+T {vss} -75 154 0 0 0.15 0.15 {}
 T {bias} -75 -40 0 0 0.2 0.2 {}
 T {@name} 85 -40 0 0 0.2 0.2 {}

@@ -29,7 +29,7 @@ xgs inp inn outp outn vtune vb_bleed vcm vdd 0 gain_stage
 * the bias block's supply current is measured through vmb
 vmb vdd vddb dc 0
 .csparam ibias_cs={ibias}
-xb ib vcm vbp_tia vtune vb_bleed vb_dac vddb 0 bias
+xb ib vcm vbp_tia vtune vtune vb_bleed vb_dac vddb 0 bias
 clp outp 0 {cload}
 cln outn 0 {cload}
 * stand-in loads for the other blocks' bias lines: a TIA load copy (W=60u at 1.5 mA) and one DAC unit

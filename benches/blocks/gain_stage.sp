@@ -26,7 +26,7 @@ c2n dn 0 128.4f
 einn inn 0 dn 0 1
 
 xgs inp inn outp outn vtune vb_bleed vcm vdd 0 gain_stage
-xb ib vcm vbp_tia vtune vb_bleed vb_dac vdd 0 bias
+xb ib vcm vbp_tia vtune vtune vb_bleed vb_dac vdd 0 bias
 clp outp 0 {cload}
 cln outn 0 {cload}
 * stand-in loads for the other blocks' bias lines: a TIA load copy (W=60u at 1.5 mA) and one DAC unit
