@@ -72,3 +72,31 @@ clean:
 plots: netlists cosim venv
 	@for b in ac ac_rload tia_loop cal; do signoff sim signoff/rx.toml $$b --corner tt --samples 0 | grep -E "^$$b tt[ :]" || exit 1; done
 	$(PY) docs/plots.py
+
+# Each block's shortest bench once at the crossing corners of benches/crossings.toml (slow
+# devices with fast passives, fast devices with slow passives, fast and hot at 1.08 V),
+# outside CI. Writes doc/crossings.md; fails when a run fails.
+.PHONY: crossings
+crossings: netlists venv
+	$(PY) benches/crossings.py -j 4
+
+# The drawn gain stage: Magic on the kit's device generators, then EXTBlock over each rppd
+# (Magic leaves it out of its GDS), and the picture in doc/.
+LAYOUT_PY := $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
+.PHONY: layout
+layout: build/layout/gain_stage.gds doc/gain_stage_layout.png
+
+build/layout/gain_stage.gds: layout/gain_stage.tcl layout/finish.py
+	@mkdir -p build/layout && rm -f build/layout/gain_stage_magic.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
+	  layout/gain_stage.tcl > build/layout/magic.log 2>&1
+	@! grep -n "^Error" build/layout/magic.log
+	$(LAYOUT_PY) layout/finish.py build/layout/gain_stage_magic.gds $@
+
+doc/gain_stage_layout.png: build/layout/gain_stage.gds layout/picture.py
+	$(LAYOUT_PY) layout/picture.py $< $@ $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
+
+# The comparator's offset at all five corners, 10 samples each, recorded in doc/comparator_corners.md.
+.PHONY: comparator-corners
+comparator-corners: netlists venv
+	$(PY) benches/comparator_corners.py

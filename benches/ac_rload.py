@@ -57,10 +57,10 @@ def reference_gain_stage(netlist: str) -> str:
     if not mt:
         sys.exit("ac_rload: no gain_stage subcircuit in the netlist")
     body = mt.group(0).splitlines()
-    kept, dropped = [], {"ML": 0, "MT": 0, "MB": 0, "RB": 0}
+    kept, dropped = [], {"ML": 0, "MT": 0, "MB": 0, "RB": 0, "CG": 0}
     for line in body:
         name = line.split()[0].upper() if line.strip() else ""
-        role = re.match(r"^X(ML|MT|MB|RB)_", name)
+        role = re.match(r"^X(ML|MT|MB|RB|CG)_", name)
         if role:
             dropped[role.group(1)] += 1
             continue

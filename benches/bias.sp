@@ -1,36 +1,48 @@
-* bias: the bias block's loops in the calibrated channel (the project's stretch rows vtune,
-* r_triode, iml_ratio; design review R1, R2), dark current only.
-*   vtune      the triode gate voltage set by the replica servo (rests at 0 V where the
-*              triodes are weakest, ss_cold)
-*   r_triode   one side's triode branches in parallel, small-signal at the operating point
-*              (V_DS = 0): 1 / sum of their g_ds; r_ai adds the rppd bound RB in parallel
-*              (the rppd model's own small-signal resistance at its bias)
-*   iml_ratio  M_L's current over its design target, 7 uA/um x 50 um = 0.35 mA (the
-*              common-mode loop holds it); iml_rep_ratio is the same against the bias
-*              block's replica (its current scaled by 50 um / 5 um)
+* bias: the bias block's operating point in the calibrated channel, dark current only
+* (project rows vtune, r_triode, triode_share, iml_ratio; design review R1, R2, R13, R17)
 .param acsig=0 acvdd=0
 .include $ROOT/spice/rx_channel.spice
 .include $ROOT/benches/common/channel.inc
 xrx vdd 0 ibias pd outp outn clk cmp_en cmp c4 c3 c2 c1 c0 half rx_channel
+
+* The gain stage may be the extracted one, whose devices are renumbered, so its triode
+* branch, RB and M_L are read on replicas without mismatch whose terminals copy the real
+* nodes. Sizes as in xschem/gain_stage.sch.
+Eb_outp b_outp 0 outp 0 1
+Eb_gp b_gp 0 xrx.xcore.xgs.gp 0 1
+Eb_vtune b_vtune 0 xrx.vtune 0 1
+Eb_vdd b_vdd 0 vdd 0 1
+xb_mt b_gp b_vtune b_outp b_outp sg13_lv_pmos w=12u l=0.3u ng=2 mm_ok=0
+xb_rb b_gp b_outp 0 rppd w=1e-6 l=7.3e-6 m=1 b=0 mm_ok=0
+xb_ml b_outp b_gp b_vdd b_vdd sg13_lv_pmos w=240u l=0.3u ng=24 mm_ok=0
+
 .control
 set num_threads=1
 save outp outn
 .include $ROOT/benches/common/search.inc
-save outp outn xrx.xcore.vtune xrx.xcore.vcm @n.xrx.xcore.xgs.xmt_p0.nsg13_lv_pmos[gds] @n.xrx.xcore.xgs.xmt_p1.nsg13_lv_pmos[gds] @n.xrx.xcore.xgs.xml_p.nsg13_lv_pmos[ids] @n.xrx.xcore.xgs.xml_n.nsg13_lv_pmos[ids] @n.xrx.xcore.xgs.xrb_p.nr1[r_ac] @n.xrx.xcore.xbias.xmrep.nsg13_lv_pmos[ids]
 op
-let vtune = v(xrx.xcore.vtune)
-let g_tri = @n.xrx.xcore.xgs.xmt_p0.nsg13_lv_pmos[gds] + @n.xrx.xcore.xgs.xmt_p1.nsg13_lv_pmos[gds]
+
+* six triode branches a side, small-signal at V_DS = 0
+let g_tri = 6 * @n.xb_mt.nsg13_lv_pmos[gds]
+let g_rb = 1 / @n.xb_rb.nr1[r_ac]
 let r_triode = 1 / g_tri
-let r_ai = 1 / (g_tri + 1 / @n.xrx.xcore.xgs.xrb_p.nr1[r_ac])
-let i_ml = (abs(@n.xrx.xcore.xgs.xml_p.nsg13_lv_pmos[ids]) + abs(@n.xrx.xcore.xgs.xml_n.nsg13_lv_pmos[ids])) / 2
-let iml_ratio = i_ml / 0.35e-3
-let iml_rep_ratio = i_ml / (abs(@n.xrx.xcore.xbias.xmrep.nsg13_lv_pmos[ids]) * 50 / 5)
+let r_ai = 1 / (g_tri + g_rb)
+let triode_share = g_tri / (g_tri + g_rb)
+
+* M_L against the replica it is held to (12 x MREP)
+let i_ml = abs(@n.xb_ml.nsg13_lv_pmos[ids])
+let i_rep = abs(@n.xrx.xcore.xbias.xmrep.nsg13_lv_pmos[ids])
+let iml_ratio = i_ml / (12 * i_rep)
+let i_ml_ua = 1e6 * i_ml
+
+let vtune = v(xrx.vtune)
 let vout_cm = (v(outp) + v(outn)) / 2
 echo "vtune = $&vtune"
 echo "r_triode = $&r_triode"
 echo "r_ai = $&r_ai"
+echo "triode_share = $&triode_share"
 echo "iml_ratio = $&iml_ratio"
-echo "iml_rep_ratio = $&iml_rep_ratio"
+echo "i_ml_ua = $&i_ml_ua"
 echo "vout_cm = $&vout_cm"
 .endc
 .end

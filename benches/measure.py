@@ -8,6 +8,7 @@ Frequencies in Hz, voltages in V, currents in A, times in s, unless named.
 from __future__ import annotations
 
 import math
+import re
 
 import numpy as np
 
@@ -224,3 +225,37 @@ def search_code(vdiff_of_code, half_lsb_on: bool = True) -> int:
         if vdiff_of_code(trial, 1 if half_lsb_on else 0) < 0:
             code = trial
     return code
+
+
+def read_noise_contributions(path) -> tuple[float, dict[str, float]]:
+    """The integrated output noise and each device's part from ngspice's `print all` of the
+    integrated noise plot (a noise analysis with a summary point).
+
+    Returns the total in V rms and, per device instance path (xrx.xcore.xtia.xrfm), its
+    V rms; a device's own noise sources (idid, igig, ...) are left in its total.
+    """
+    total, parts = None, {}
+    with open(path) as fh:
+        for line in fh:
+            mt = re.match(r"^onoise_total(?:_n\.(\S+?)\.n(?:sg13_lv_[np]mos|r1))? = (\S+)$", line.strip())
+            if not mt:
+                continue
+            if mt.group(1) is None:
+                total = float(mt.group(2))
+            else:
+                parts[mt.group(1)] = float(mt.group(2))
+    if total is None or total <= 0:
+        raise MeasureError(f"{path}: no integrated output noise")
+    if not parts:
+        raise MeasureError(f"{path}: no device contributions")
+    return total, parts
+
+
+def noise_shares(total: float, parts: dict[str, float], group_of) -> dict[str, float]:
+    """Per group, its percentage of the integrated output noise power; group_of(path) names
+    the group of a device. Contributions add in power."""
+    shares: dict[str, float] = {}
+    for path, v in parts.items():
+        group = group_of(path)
+        shares[group] = shares.get(group, 0.0) + 100.0 * v * v / (total * total)
+    return shares

@@ -9,12 +9,14 @@ save outp outn
 .include $ROOT/benches/common/search.inc
 set wr_singlescale
 set wr_vecnames
-* |Zt(1 MHz)| for the referral, then the output noise density beyond 1 MHz..2 GHz (the integral stops at 2 GHz)
+* |Zt(1 MHz)| for the referral, then the output noise density over 1 MHz..2 GHz
 ac lin 1 1e6 1e6
 let zt = v(outp) - v(outn)
 wrdata zt1.dat zt
-noise v(outp,outn) Isig dec 50 1e6 2.2e9
-* the analysis leaves the integrated plot current; the spectrum is the one before it
+noise v(outp,outn) Isig lin 2000 1e6 2e9 1
+* the analysis leaves the integrated plot current, with each device's share of the band;
+* the spectrum is the plot before it
+print all > contrib.txt
 setplot previous
 wrdata noise.dat onoise_spectrum
 .endc

@@ -3,12 +3,13 @@
 folder ($SIGNOFF_DIR, else the current folder) and prints the bench's figures as
 `name = number`. The definitions are in measure.py.
 
-    python3 benches/post.py BENCH      BENCH: ac psrr noise tia_loop dac cal powerup
+    python3 benches/post.py BENCH      BENCH: ac psrr noise tia_loop dac cal powerup bias_loop
 
 Exits non-zero, printing why, when a file is missing or a figure cannot be taken.
 """
 import os
 import pathlib
+import re
 import sys
 
 import numpy as np
@@ -40,11 +41,50 @@ def psrr() -> dict:
     return {"ripple_db": m.ripple_db(f, d["vdiff"])}
 
 
+def gain_stage_roles(cells: pathlib.Path) -> dict[str, str]:
+    """The gain stage's devices by role, read from the cell netlist of the run (schematic or
+    extracted, whose devices are renumbered): the AI gate resistance is every MOS whose gate
+    is vtune (the triode branches) and every rppd on an M_L gate (RB)."""
+    text = cells.read_text().lower()
+    mt = re.search(r"^\.subckt gain_stage (.*?)^\.ends", text, re.M | re.S)
+    if not mt:
+        raise m.MeasureError(f"{cells}: no gain_stage subcircuit")
+    roles = {}
+    for line in mt.group(1).splitlines()[1:]:
+        f = line.split()
+        if not f or not f[0].startswith("x"):
+            continue
+        model = next((x for x in f[1:] if "=" not in x and x in ("sg13_lv_nmos", "sg13_lv_pmos", "rppd", "cap_cmim")), "")
+        if model.startswith("sg13_lv"):
+            ai = f[2] == "vtune"
+        elif model == "rppd":
+            ai = bool({"gn", "gp"} & set(f[1:3]))
+        else:
+            ai = False
+        roles[f[0]] = "ai_rg" if ai else "gain_stage"
+    return roles
+
+
 def noise() -> dict:
     _, z = load("zt1.dat")
     f, d = load("noise.dat")
     zt1 = float(abs(z["zt"][0]))
-    return {"irn_na": 1e9 * m.irn_a(f, d["onoise_spectrum"], zt1)}
+    total, parts = m.read_noise_contributions(run_dir() / "contrib.txt")
+    roles = gain_stage_roles(run_dir() / "cells.spice")
+
+    def group_of(path: str) -> str:
+        block, _, dev = path.removeprefix("xrx.xcore.").partition(".")
+        if block == "xtia":
+            return "rf" if dev.startswith("xrf") else "tia"
+        if block == "xgs":
+            return roles.get(dev, "gain_stage")
+        return {"xdac": "dac", "xbias": "bias", "xcmp": "comparator"}.get(block, "other")
+
+    shares = m.noise_shares(total, parts, group_of)
+    figures = {"irn_na": 1e9 * m.irn_a(f, d["onoise_spectrum"], zt1)}
+    for group in ("rf", "dac", "tia", "ai_rg", "gain_stage", "bias", "comparator", "other"):
+        figures[f"share_{group}_pct"] = shares.get(group, 0.0)
+    return figures
 
 
 def tia_loop() -> dict:
@@ -92,7 +132,52 @@ def powerup() -> dict:
     }
 
 
-BENCHES = {"ac": ac, "psrr": psrr, "noise": noise, "tia_loop": tia_loop, "dac": dac, "cal": cal, "powerup": powerup}
+def unity_gain_hz(f: np.ndarray, t: np.ndarray) -> float:
+    """First frequency where |T| falls through 0 dB, linear in dB against log f."""
+    mag = m.db(t)
+    if mag[0] <= 0:
+        raise m.MeasureError("loop gain is below 0 dB at the lowest frequency")
+    for i in range(1, len(f)):
+        if mag[i] <= 0 < mag[i - 1]:
+            x = mag[i - 1] / (mag[i - 1] - mag[i])
+            return float(10 ** (np.log10(f[i - 1]) + x * (np.log10(f[i]) - np.log10(f[i - 1]))))
+    raise m.MeasureError("loop gain never crosses 0 dB in the sweep")
+
+
+def bias_loop() -> dict:
+    # per loop: its data files, the return and forward nodes, the series and probe sources
+    loops = {
+        "cm": ("cmv.dat", "cmi.dat", "v(vcm)", "v(vcm_in)", "i(vcmv)", "i(vcmf)"),
+        "servo": ("tnv.dat", "tni.dat", "v(vtune)", "v(vtune_fb)", "i(vtnv)", "i(vtnf)"),
+    }
+    figures, failed = {}, []
+    for loop, (vfile, ifile, v_ret, v_fwd, i_ret, i_fwd) in loops.items():
+        f, dv = load(vfile)
+        f2, di = load(ifile)
+        if not np.allclose(f, f2):
+            raise m.MeasureError(f"the two injection runs of the {loop} loop have different frequencies")
+        tv = -dv[v_ret] / dv[v_fwd]
+        ti = di[i_ret] / di[i_fwd]
+        t = m.loop_gain_tian(tv, ti)
+        try:
+            pm = m.phase_margin_deg(f, t)
+        except m.MeasureError as err:
+            failed.append(f"{loop} loop: {err} (DC loop gain {float(m.db(t[0])):.1f} dB)")
+            continue
+        figures[f"{loop}_pm_deg"] = pm
+        figures[f"{loop}_ugf_khz"] = unity_gain_hz(f, t) / 1e3
+        # the sweep starts at 10 mHz, far below either loop's pole: its first point is the DC gain
+        figures[f"{loop}_dc_db"] = float(m.db(t[0]))
+    if failed:
+        # the loop that crosses still shows its figures; the bench fails for the other
+        for name, value in figures.items():
+            print(f"{name} = {value:.6g}")
+        raise m.MeasureError("; ".join(failed))
+    return figures
+
+
+BENCHES = {"ac": ac, "psrr": psrr, "noise": noise, "tia_loop": tia_loop, "dac": dac, "cal": cal, "powerup": powerup,
+           "bias_loop": bias_loop}
 
 
 def main(argv: list[str]) -> int:

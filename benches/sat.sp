@@ -1,24 +1,81 @@
-* sat: saturation margin of the gain stage's input pair, calibrated, dark current only
-* (row sat, run at 1.08 V and -20 C at every process corner; design review R1).
-* margin = min over the two input devices of V_DS - V_DSAT, V_DSAT being the model's own
-* saturation voltage (PSP's vdss) at that bias.
+* sat: saturation margins at the calibrated code, dark current only
+* margin_mv: min over the gain stage's input pair of V_DS - V_DSAT (row sat), V_DSAT being
+* the model's own saturation voltage (PSP's vdss) at that bias. headroom_mv: the same over
+* every signal-path device of the TIA pair and the gain stage, each printed beside it.
 .param acsig=0 acvdd=0
 .include $ROOT/spice/rx_channel.spice
 .include $ROOT/benches/common/channel.inc
+.include $ROOT/build/netlist/tia_pair.spice
+.include $ROOT/build/netlist/bias.spice
+.include $ROOT/build/netlist/offset_dac.spice
+.include $ROOT/build/netlist/strongarm.spice
 xrx vdd 0 ibias pd outp outn clk cmp_en cmp c4 c3 c2 c1 c0 half rx_channel
+
+* The gain stage may be the extracted one, whose devices are split into fingers and
+* renumbered, so each of its devices is measured on a replica without mismatch whose
+* terminals copy the real one's node voltages. Sizes as in xschem/gain_stage.sch.
+Ec_outn c_outn 0 outn 0 1
+Ec_outp c_outp 0 outp 0 1
+Ec_inp c_inp 0 xrx.xcore.tia_m 0 1
+Ec_inn c_inn 0 xrx.xcore.tia_r 0 1
+Ec_gn c_gn 0 xrx.xcore.xgs.gn 0 1
+Ec_gp c_gp 0 xrx.xcore.xgs.gp 0 1
+Ec_bleed c_bleed 0 xrx.xcore.vb_bleed 0 1
+Ec_vdd c_vdd 0 vdd 0 1
+xr_min_p c_outn c_inp 0 0 sg13_lv_nmos w=10u l=0.25u ng=2 mm_ok=0
+xr_min_n c_outp c_inn 0 0 sg13_lv_nmos w=10u l=0.25u ng=2 mm_ok=0
+xr_ml_n c_outn c_gn c_vdd c_vdd sg13_lv_pmos w=240u l=0.3u ng=24 mm_ok=0
+xr_ml_p c_outp c_gp c_vdd c_vdd sg13_lv_pmos w=240u l=0.3u ng=24 mm_ok=0
+xr_mb_n c_outn c_bleed c_vdd c_vdd sg13_lv_pmos w=24u l=0.5u ng=6 mm_ok=0
+xr_mb_p c_outp c_bleed c_vdd c_vdd sg13_lv_pmos w=24u l=0.5u ng=6 mm_ok=0
+
 .control
 set num_threads=1
 save outp outn
 .include $ROOT/benches/common/search.inc
 op
-let m_p = @n.xrx.xcore.xgs.xmin_p.nsg13_lv_nmos[vds] - @n.xrx.xcore.xgs.xmin_p.nsg13_lv_nmos[vdss]
-let m_n = @n.xrx.xcore.xgs.xmin_n.nsg13_lv_nmos[vds] - @n.xrx.xcore.xgs.xmin_n.nsg13_lv_nmos[vdss]
-let margin = 1000 * m_p
-if m_n < m_p
-  let margin = 1000 * m_n
+
+* gain stage: input pair, loads, bleeds
+let min_p = 1000 * (@n.xr_min_p.nsg13_lv_nmos[vds] - @n.xr_min_p.nsg13_lv_nmos[vdss])
+let min_n = 1000 * (@n.xr_min_n.nsg13_lv_nmos[vds] - @n.xr_min_n.nsg13_lv_nmos[vdss])
+let ml_n = 1000 * (@n.xr_ml_n.nsg13_lv_pmos[vds] - @n.xr_ml_n.nsg13_lv_pmos[vdss])
+let ml_p = 1000 * (@n.xr_ml_p.nsg13_lv_pmos[vds] - @n.xr_ml_p.nsg13_lv_pmos[vdss])
+let mb_n = 1000 * (@n.xr_mb_n.nsg13_lv_pmos[vds] - @n.xr_mb_n.nsg13_lv_pmos[vdss])
+let mb_p = 1000 * (@n.xr_mb_p.nsg13_lv_pmos[vds] - @n.xr_mb_p.nsg13_lv_pmos[vdss])
+
+* TIA pair, main and replica: input, diode, load (always a schematic, read directly)
+let m1m = 1000 * (@n.xrx.xcore.xtia.xm1m.nsg13_lv_nmos[vds] - @n.xrx.xcore.xtia.xm1m.nsg13_lv_nmos[vdss])
+let m2m = 1000 * (@n.xrx.xcore.xtia.xm2m.nsg13_lv_nmos[vds] - @n.xrx.xcore.xtia.xm2m.nsg13_lv_nmos[vdss])
+let m3m = 1000 * (@n.xrx.xcore.xtia.xm3m.nsg13_lv_pmos[vds] - @n.xrx.xcore.xtia.xm3m.nsg13_lv_pmos[vdss])
+let m1r = 1000 * (@n.xrx.xcore.xtia.xm1r.nsg13_lv_nmos[vds] - @n.xrx.xcore.xtia.xm1r.nsg13_lv_nmos[vdss])
+let m2r = 1000 * (@n.xrx.xcore.xtia.xm2r.nsg13_lv_nmos[vds] - @n.xrx.xcore.xtia.xm2r.nsg13_lv_nmos[vdss])
+let m3r = 1000 * (@n.xrx.xcore.xtia.xm3r.nsg13_lv_pmos[vds] - @n.xrx.xcore.xtia.xm3r.nsg13_lv_pmos[vdss])
+
+let margin = min_p
+if min_n < margin
+  let margin = min_n
+end
+let headroom = margin
+compose others values ml_n ml_p mb_n mb_p m1m m2m m3m m1r m2r m3r
+if vecmin(others) < headroom
+  let headroom = vecmin(others)
 end
 let vout_cm = 0.5 * (v(outp) + v(outn))
+
 echo "margin_mv = $&margin"
+echo "headroom_mv = $&headroom"
+echo "min_p_mv = $&min_p"
+echo "min_n_mv = $&min_n"
+echo "ml_n_mv = $&ml_n"
+echo "ml_p_mv = $&ml_p"
+echo "mb_n_mv = $&mb_n"
+echo "mb_p_mv = $&mb_p"
+echo "m1m_mv = $&m1m"
+echo "m2m_mv = $&m2m"
+echo "m3m_mv = $&m3m"
+echo "m1r_mv = $&m1r"
+echo "m2r_mv = $&m2r"
+echo "m3r_mv = $&m3r"
 echo "vout_cm_v = $&vout_cm"
 .endc
 .end

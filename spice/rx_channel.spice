@@ -1,5 +1,6 @@
 * rx_channel: the jinpeak-rx receiver channel, the level above the five xschem leaves.
-* It wires tia_pair, gain_stage, bias, offset_dac and strongarm; it has no devices of its own.
+* It wires tia_pair, gain_stage, bias, offset_dac and strongarm; it has no devices of its own
+* beyond the estimated wire loads of its nets (spice/wire_loads.spice).
 *
 * Ports of rx_channel
 *   vdd vss      one supply for the whole channel, bias and comparator
@@ -11,19 +12,29 @@
 *   code4..code0 offset DAC code from the logic; a higher code raises V(outp) - V(outn)
 *   half         DAC half step from the logic: 1 moves V(outp) - V(outn) down by 1/2 LSB
 *
-* rx_channel_core is the same channel with the main TIA's feedback end fb_m brought out
-* (design review R4): rx_channel joins fb_m to pd; the loop-gain bench instantiates the
-* core and injects between them. The replica's feedback end is joined to its input inside
-* the core, where the replica's 200 fF dummy and the DAC's replica output also meet.
+* rx_channel_core is the same channel with its three feedback loops open, each at one net
+* whose two ends are brought out; rx_channel joins each pair. The loop-gain benches
+* instantiate the core and inject between the ends.
+*   pd, fb_m        the main TIA's input and its feedback resistor's end (design review R4)
+*   vcm_in, vcm     the bias block's common-mode input and the gain stage's sense node
+*   vtune_fb, vtune the servo replica triode's gate and the servo's output to the triodes
+* The replica's feedback end is joined to its input inside the core, where the replica's
+* 200 fF dummy and the DAC's replica output also meet.
+*
+* xwire holds the routing between blocks; xwire_gs the part of each net inside the gain
+* stage, which goes once the stage is extracted.
+.include $ROOT/spice/wire_loads.spice
 
-.subckt rx_channel_core vdd vss ibias pd fb_m outp outn clk cmp_en cmp code4 code3 code2 code1 code0 half
+.subckt rx_channel_core vdd vss ibias pd fb_m vcm_in vcm vtune_fb vtune outp outn clk cmp_en cmp code4 code3 code2 code1 code0 half
 xtia  pd in_r fb_m in_r tia_m tia_r vbp_tia vdd vss tia_pair
 xgs   tia_m tia_r outp outn vtune vb_bleed vcm vdd vss gain_stage
-xbias ibias vcm vbp_tia vtune vtune vb_bleed vb_dac vdd vss bias
+xbias ibias vcm_in vbp_tia vtune vtune_fb vb_bleed vb_dac vdd vss bias
 xdac  code4 code3 code2 code1 code0 half vb_dac pd in_r vdd vss offset_dac
 xcmp  outp outn clk cmp_en cmp vdd vss strongarm
+xwire pd fb_m in_r tia_m tia_r outp outn vcm vtune vb_bleed vbp_tia vb_dac code4 code3 code2 code1 code0 half clk cmp_en cmp vss wire_loads
+xwire_gs tia_m tia_r outp outn vcm vtune vb_bleed vss wire_loads_gain_stage
 .ends rx_channel_core
 
 .subckt rx_channel vdd vss ibias pd outp outn clk cmp_en cmp code4 code3 code2 code1 code0 half
-xcore vdd vss ibias pd pd outp outn clk cmp_en cmp code4 code3 code2 code1 code0 half rx_channel_core
+xcore vdd vss ibias pd pd vcm vcm vtune vtune outp outn clk cmp_en cmp code4 code3 code2 code1 code0 half rx_channel_core
 .ends rx_channel

@@ -1,5 +1,6 @@
 """The measurement code on synthetic data whose answers are known in closed form."""
 import math
+import pathlib
 
 import numpy as np
 import pytest
@@ -155,3 +156,111 @@ def test_read_wrdata_complex(tmp_path):
     assert np.allclose(f, [1e6, 2e6])
     assert np.allclose(d["v(a)"], [1 + 2j, 4 + 5j])
     assert np.allclose(d["v(b)"], [3, 6])
+
+
+def write_loop_runs(folder, names, f, a, zi, zo):
+    """The bias_loop deck's two injection files for one loop whose forward side is zi, whose
+    return side is a source -a v(forward) behind zo; 1 V or 1 A injected."""
+    tv = a + zo / zi
+    ti = (1 + a) * zi / zo
+    v_fwd = 1 / (1 + tv)
+    i_fwd = 1 / (1 + ti)
+    vfile, ifile, v_ret_name, v_fwd_name, i_ret_name, i_fwd_name = names
+
+    def write(path, cols):
+        head = " frequency " + " ".join(f"{n} {n}" for n, _ in cols)
+        rows = [" ".join([f"{f[k]:.10e}"] + [f"{c[k].real:.10e} {c[k].imag:.10e}" for _, c in cols]) for k in range(len(f))]
+        (folder / path).write_text(head + "\n" + "\n".join(rows) + "\n")
+
+    write(vfile, [(v_ret_name, -tv * v_fwd), (v_fwd_name, v_fwd)])
+    write(ifile, [(i_ret_name, ti * i_fwd), (i_fwd_name, i_fwd)])
+
+
+CM = ("cmv.dat", "cmi.dat", "v(vcm)", "v(vcm_in)", "i(vcmv)", "i(vcmf)")
+SERVO = ("tnv.dat", "tni.dat", "v(vtune)", "v(vtune_fb)", "i(vtnv)", "i(vtnf)")
+
+
+def two_pole_answer(a0, p1, p2, zo, cg):
+    # T = a zi / (zi + zo): the gate capacitance cg behind zo adds a third pole
+    fg = np.logspace(-2, 9, 1_100_001)
+    sg = 2j * np.pi * fg
+    tg = a0 / ((1 + sg / (2 * np.pi * p1)) * (1 + sg / (2 * np.pi * p2)) * (1 + sg * cg * zo))
+    k = np.argmin(abs(abs(tg) - 1))
+    return fg[k], 180 + math.degrees(np.angle(tg[k]))
+
+
+def test_bias_loop_known_loops(tmp_path, monkeypatch):
+    import post
+    f = np.logspace(-2, 9, 11 * 20 + 1)
+    s = 2j * np.pi * f
+    cg = 10e-15
+    cases = {CM: (20.0, 700.0, 3e6, 25e3), SERVO: (6.0, 50e3, 2e6, 1e4)}
+    for names, (a0, p1, p2, zo) in cases.items():
+        a = a0 / ((1 + s / (2 * np.pi * p1)) * (1 + s / (2 * np.pi * p2)))
+        write_loop_runs(tmp_path, names, f, a, 1 / (s * cg), zo)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    fig = post.bias_loop()
+    for loop, (a0, p1, p2, zo) in (("cm", cases[CM]), ("servo", cases[SERVO])):
+        fc, pm = two_pole_answer(a0, p1, p2, zo, cg)
+        assert fig[f"{loop}_dc_db"] == pytest.approx(20 * math.log10(a0), abs=0.01)
+        assert fig[f"{loop}_ugf_khz"] == pytest.approx(fc / 1e3, rel=0.01)
+        assert fig[f"{loop}_pm_deg"] == pytest.approx(pm, abs=0.2)
+
+
+def test_bias_loop_railed_servo_fails(tmp_path, monkeypatch, capsys):
+    # a railed servo: loop gain below 0 dB everywhere, so no margin of it may be printed
+    import post
+    f = np.logspace(-2, 9, 221)
+    s = 2j * np.pi * f
+    write_loop_runs(tmp_path, CM, f, 20.0 / (1 + s / (2 * np.pi * 700.0)), 1 / (s * 10e-15), 25e3)
+    write_loop_runs(tmp_path, SERVO, f, 0.3 / (1 + s / (2 * np.pi * 50e3)), 1 / (s * 10e-15), 1e4)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(m.MeasureError, match="servo"):
+        post.bias_loop()
+    out = capsys.readouterr().out
+    assert "cm_pm_deg = " in out
+    assert "servo_pm_deg" not in out
+
+
+def test_bias_loop_missing_run_fails(tmp_path, monkeypatch):
+    import post
+    f = np.logspace(-2, 9, 221)
+    s = 2j * np.pi * f
+    write_loop_runs(tmp_path, CM, f, 20.0 / (1 + s / (2 * np.pi * 700.0)), 1 / (s * 10e-15), 25e3)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(OSError):
+        post.bias_loop()
+
+
+CASES = pathlib.Path(__file__).parent / "cases"
+
+
+def test_noise_contributions_read_device_totals():
+    total, parts = m.read_noise_contributions(CASES / "noise_contrib.txt")
+    assert total == pytest.approx(5e-4)
+    # a device's own sources (body thermal, idid, igig) stay inside its total
+    assert parts == {"xrx.xcore.xtia.xrfm": pytest.approx(3e-4), "xrx.xcore.xdac.xmu4_0": pytest.approx(4e-4)}
+
+
+def test_noise_shares_add_in_power():
+    total, parts = m.read_noise_contributions(CASES / "noise_contrib.txt")
+    shares = m.noise_shares(total, parts, lambda p: p.split(".")[2])
+    # 3^2 and 4^2 of 5^2: 36 % and 64 %, not 3/5 and 4/5
+    assert shares == {"xtia": pytest.approx(36.0), "xdac": pytest.approx(64.0)}
+
+
+def test_noise_contributions_missing_total_fails(tmp_path):
+    bad = tmp_path / "contrib.txt"
+    bad.write_text("onoise_total_n.xrx.xcore.xtia.xrfm.nr1 = 3e-4\n")
+    with pytest.raises(m.MeasureError):
+        m.read_noise_contributions(bad)
+    with pytest.raises(OSError):
+        m.read_noise_contributions(tmp_path / "none.txt")
+
+
+def test_gain_stage_roles_from_an_extracted_netlist():
+    import post
+    roles = post.gain_stage_roles(CASES / "gain_stage_cells.spice")
+    # triode (gate on vtune) and RB (on an M_L gate) are the AI's gate resistance
+    assert roles == {"x0": "gain_stage", "x1": "ai_rg", "x2": "ai_rg", "x3": "gain_stage", "x4": "gain_stage",
+                     "x5": "gain_stage"}

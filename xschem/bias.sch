@@ -4,237 +4,306 @@ K {}
 V {}
 S {}
 E {}
-T {bias: NMOS mirrors from the 50 uA bench current (2 um fingers, L = 1 um, 5 uA/um); the vbp_tia and vb_dac references; the CM loop on vb_bleed that holds M_L at its target current (R2); the vtune servo (R1).} -200 -560 0 0 0.25 0.25 {}
+T {bias: mirrors from the 50 uA bench current; vbp_tia; the DAC reference on vb_dac; the CM loop on vb_bleed (R2); the vtune servo (R1, R17).} -200 -560 0 0 0.25 0.25 {}
 C {ipin.sym} -200 -440 0 0 {name=p1 lab=ibias}
 C {ipin.sym} -200 -410 0 0 {name=p2 lab=vcm}
 C {opin.sym} -200 -380 0 0 {name=p3 lab=vbp_tia}
 C {opin.sym} -200 -350 0 0 {name=p4 lab=vtune}
-C {ipin.sym} -200 -200 0 0 {name=p9 lab=vtune_fb}
-C {opin.sym} -200 -320 0 0 {name=p5 lab=vb_bleed}
-C {opin.sym} -200 -290 0 0 {name=p6 lab=vb_dac}
-C {iopin.sym} -200 -260 0 0 {name=p7 lab=vdd}
-C {iopin.sym} -200 -230 0 0 {name=p8 lab=vss}
+C {ipin.sym} -200 -320 0 0 {name=p5 lab=vtune_fb}
+C {opin.sym} -200 -290 0 0 {name=p6 lab=vb_bleed}
+C {opin.sym} -200 -260 0 0 {name=p7 lab=vb_dac}
+C {iopin.sym} -200 -230 0 0 {name=p8 lab=vdd}
+C {iopin.sym} -200 -200 0 0 {name=p9 lab=vss}
 C {nmos_lv.sym} 0 0 0 0 {name=N0 w=10u l=1u ng=5 m=1 as=2.2p ad=2.2p ps=14.2u pd=14.2u}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=ibias}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=ibias}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
-T {N0: 10/1 ng=5. diode for the 50 uA bench current} 60 -10 0 0 0.15 0.15 {}
-C {nmos_lv.sym} 0 150 0 0 {name=N1 w=10.5u l=1u ng=5 m=1 as=2.31p ad=2.31p ps=14.8u pd=14.8u}
-C {lab_pin.sym} 20 120 0 1 {name=l5 lab=vbp_tia}
-C {lab_pin.sym} -20 150 0 0 {name=l6 lab=ibias}
-C {lab_pin.sym} 20 180 0 1 {name=l7 lab=vss}
-C {lab_pin.sym} 20 150 0 1 {name=l8 lab=vss}
-T {N1: 10.5/1 ng=5. 50 uA into the vbp_tia diode (+5 % W for its lower V_DS)} 60 140 0 0 0.15 0.15 {}
-C {nmos_lv.sym} 0 300 0 0 {name=N2 w=1.6u l=1u ng=1 m=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u}
-C {lab_pin.sym} 20 270 0 1 {name=l9 lab=vb_dac}
-C {lab_pin.sym} -20 300 0 0 {name=l10 lab=ibias}
-C {lab_pin.sym} 20 330 0 1 {name=l11 lab=vss}
-C {lab_pin.sym} 20 300 0 1 {name=l12 lab=vss}
-T {N2: 1.6/1 ng=1. 8 uA into the vb_dac diode} 60 290 0 0 0.15 0.15 {}
-C {nmos_lv.sym} 0 450 0 0 {name=N3 w=6u l=1u ng=3 m=1 as=1.44p ad=1.44p ps=9.44u pd=9.44u}
-C {lab_pin.sym} 20 420 0 1 {name=l13 lab=vrep}
-C {lab_pin.sym} -20 450 0 0 {name=l14 lab=ibias}
-C {lab_pin.sym} 20 480 0 1 {name=l15 lab=vss}
-C {lab_pin.sym} 20 450 0 1 {name=l16 lab=vss}
-T {N3: 6/1 ng=3. 30 uA: with N4 and N5, ~33 uA in MREP} 60 440 0 0 0.15 0.15 {}
-C {nmos_lv.sym} 0 600 0 0 {name=N4 w=1u l=5u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {lab_pin.sym} 20 570 0 1 {name=l17 lab=dt}
-C {lab_pin.sym} -20 600 0 0 {name=l18 lab=ibias}
-C {lab_pin.sym} 20 630 0 1 {name=l19 lab=vss}
-C {lab_pin.sym} 20 600 0 1 {name=l20 lab=vss}
-T {N4: 1/5 ng=1. ~1.3 uA test current through the replica triode: ~15 mV, near its small-signal R} 60 590 0 0 0.15 0.15 {}
-C {nmos_lv.sym} 0 750 0 0 {name=N5 w=1u l=5u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {lab_pin.sym} 20 720 0 1 {name=l21 lab=de}
-C {lab_pin.sym} -20 750 0 0 {name=l22 lab=ibias}
-C {lab_pin.sym} 20 780 0 1 {name=l23 lab=vss}
-C {lab_pin.sym} 20 750 0 1 {name=l24 lab=vss}
-T {N5: 1/5 ng=1. the same current through RREF (match of N4)} 60 740 0 0 0.15 0.15 {}
-C {nmos_lv.sym} 0 900 0 0 {name=N7 w=0.5u l=1u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {lab_pin.sym} 20 870 0 1 {name=l25 lab=vb_bleed}
-C {lab_pin.sym} -20 900 0 0 {name=l26 lab=ibias}
-C {lab_pin.sym} 20 930 0 1 {name=l27 lab=vss}
-C {lab_pin.sym} 20 900 0 1 {name=l28 lab=vss}
-T {N7: 0.5/1 ng=1. 2.5 uA floor in the bleed diode} 60 890 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1050 0 0 {name=CI model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 0 1020 0 1 {name=l29 lab=ibias}
-C {lab_pin.sym} 0 1080 0 1 {name=l30 lab=vss}
-T {CI: cap_cmim 20x20 um. 0.6 pF: NMOS gate line, decoupled to its source rail} 60 1040 0 0 0.15 0.15 {}
-C {pmos_lv.sym} 700 0 0 0 {name=PTIA w=2u l=0.5u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {lab_pin.sym} 720 -30 0 1 {name=l31 lab=vbp_tia}
-C {lab_pin.sym} 680 0 0 0 {name=l32 lab=vbp_tia}
-C {lab_pin.sym} 720 30 0 1 {name=l33 lab=vdd}
-C {lab_pin.sym} 720 0 0 1 {name=l34 lab=vdd}
-T {PTIA: 2/0.5 ng=1. contract: one diode 2/0.5 at 50 uA; the TIA's loads are W-scaled copies} 760 -10 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 700 150 0 0 {name=CTIA model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 700 120 0 1 {name=l35 lab=vdd}
-C {lab_pin.sym} 700 180 0 1 {name=l36 lab=vbp_tia}
-T {CTIA: cap_cmim 20x20 um. 0.6 pF decoupling to vdd} 760 140 0 0 0.15 0.15 {}
-C {pmos_lv.sym} 700 300 0 0 {name=PDAC0 w=1u l=4u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {lab_pin.sym} 720 270 0 1 {name=l37 lab=vb_dac}
-C {lab_pin.sym} 680 300 0 0 {name=l38 lab=vb_dac}
-C {lab_pin.sym} 720 330 0 1 {name=l39 lab=vdd}
-C {lab_pin.sym} 720 300 0 1 {name=l40 lab=vdd}
-T {PDAC0: 1/4 ng=1. contract: 8 DAC unit devices, 1 uA each} 760 290 0 0 0.15 0.15 {}
-C {pmos_lv.sym} 1200 300 0 0 {name=PDAC1 w=1u l=4u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {lab_pin.sym} 1220 270 0 1 {name=l41 lab=vb_dac}
-C {lab_pin.sym} 1180 300 0 0 {name=l42 lab=vb_dac}
-C {lab_pin.sym} 1220 330 0 1 {name=l43 lab=vdd}
-C {lab_pin.sym} 1220 300 0 1 {name=l44 lab=vdd}
-T {PDAC1: 1/4 ng=1. } 1260 290 0 0 0.15 0.15 {}
-C {pmos_lv.sym} 1700 300 0 0 {name=PDAC2 w=1u l=4u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {lab_pin.sym} 1720 270 0 1 {name=l45 lab=vb_dac}
-C {lab_pin.sym} 1680 300 0 0 {name=l46 lab=vb_dac}
-C {lab_pin.sym} 1720 330 0 1 {name=l47 lab=vdd}
-C {lab_pin.sym} 1720 300 0 1 {name=l48 lab=vdd}
-T {PDAC2: 1/4 ng=1. } 1760 290 0 0 0.15 0.15 {}
-C {pmos_lv.sym} 2200 300 0 0 {name=PDAC3 w=1u l=4u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {lab_pin.sym} 2220 270 0 1 {name=l49 lab=vb_dac}
-C {lab_pin.sym} 2180 300 0 0 {name=l50 lab=vb_dac}
-C {lab_pin.sym} 2220 330 0 1 {name=l51 lab=vdd}
-C {lab_pin.sym} 2220 300 0 1 {name=l52 lab=vdd}
-T {PDAC3: 1/4 ng=1. } 2260 290 0 0 0.15 0.15 {}
-C {pmos_lv.sym} 700 450 0 0 {name=PDAC4 w=1u l=4u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {lab_pin.sym} 720 420 0 1 {name=l53 lab=vb_dac}
-C {lab_pin.sym} 680 450 0 0 {name=l54 lab=vb_dac}
-C {lab_pin.sym} 720 480 0 1 {name=l55 lab=vdd}
-C {lab_pin.sym} 720 450 0 1 {name=l56 lab=vdd}
-T {PDAC4: 1/4 ng=1. } 760 440 0 0 0.15 0.15 {}
-C {pmos_lv.sym} 1200 450 0 0 {name=PDAC5 w=1u l=4u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {lab_pin.sym} 1220 420 0 1 {name=l57 lab=vb_dac}
-C {lab_pin.sym} 1180 450 0 0 {name=l58 lab=vb_dac}
-C {lab_pin.sym} 1220 480 0 1 {name=l59 lab=vdd}
-C {lab_pin.sym} 1220 450 0 1 {name=l60 lab=vdd}
-T {PDAC5: 1/4 ng=1. } 1260 440 0 0 0.15 0.15 {}
-C {pmos_lv.sym} 1700 450 0 0 {name=PDAC6 w=1u l=4u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {lab_pin.sym} 1720 420 0 1 {name=l61 lab=vb_dac}
-C {lab_pin.sym} 1680 450 0 0 {name=l62 lab=vb_dac}
-C {lab_pin.sym} 1720 480 0 1 {name=l63 lab=vdd}
-C {lab_pin.sym} 1720 450 0 1 {name=l64 lab=vdd}
-T {PDAC6: 1/4 ng=1. } 1760 440 0 0 0.15 0.15 {}
-C {pmos_lv.sym} 2200 450 0 0 {name=PDAC7 w=1u l=4u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {lab_pin.sym} 2220 420 0 1 {name=l65 lab=vb_dac}
-C {lab_pin.sym} 2180 450 0 0 {name=l66 lab=vb_dac}
-C {lab_pin.sym} 2220 480 0 1 {name=l67 lab=vdd}
-C {lab_pin.sym} 2220 450 0 1 {name=l68 lab=vdd}
-T {PDAC7: 1/4 ng=1. } 2260 440 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 700 600 0 0 {name=CDAC model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 700 570 0 1 {name=l69 lab=vdd}
-C {lab_pin.sym} 700 630 0 1 {name=l70 lab=vb_dac}
-T {CDAC: cap_cmim 20x20 um. 0.6 pF decoupling to vdd} 760 590 0 0 0.15 0.15 {}
-T {CM loop (R2). MREP (below) is M_L's replica at the target density, drain on gate as M_L's is, so vrep is the output CM that puts M_L at its target current. MCA (gate vcm) and MCB (gate vrep), long-L and sharing one V_SD through the ND:NM mirror, compare the two without DIBL error; the difference integrates on CX at x. PX (degenerated by RX) feeds NQ:NR, which pull the bleed diode MBD; the bleeds copy MBD 40:1. Unity gain ~ gm_MC x (40/(RX+1/gm_PX))/gm_L /(2 pi CX) < 100 kHz.} 700 720 0 0 0.2 0.2 {}
-C {pmos_lv.sym} 700 900 0 0 {name=MCA w=1u l=2u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {lab_pin.sym} 720 870 0 1 {name=l71 lab=yr}
-C {lab_pin.sym} 680 900 0 0 {name=l72 lab=vcm}
-C {lab_pin.sym} 720 930 0 1 {name=l73 lab=vdd}
-C {lab_pin.sym} 720 900 0 1 {name=l74 lab=vdd}
-T {MCA: 1/2 ng=1. comparator, ~0.5 uA (V_SG = that of M_L); L=2 for low DIBL and gain} 760 890 0 0 0.15 0.15 {}
-C {pmos_lv.sym} 700 1050 0 0 {name=MCB w=1u l=2u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {lab_pin.sym} 720 1020 0 1 {name=l75 lab=x}
-C {lab_pin.sym} 680 1050 0 0 {name=l76 lab=vrep}
-C {lab_pin.sym} 720 1080 0 1 {name=l77 lab=vdd}
-C {lab_pin.sym} 720 1050 0 1 {name=l78 lab=vdd}
-T {MCB: 1/2 ng=1. match of MCA} 760 1040 0 0 0.15 0.15 {}
-C {nmos_lv.sym} 700 1200 0 0 {name=ND w=0.5u l=4u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {lab_pin.sym} 720 1170 0 1 {name=l79 lab=yr}
-C {lab_pin.sym} 680 1200 0 0 {name=l80 lab=yr}
-C {lab_pin.sym} 720 1230 0 1 {name=l81 lab=vss}
-C {lab_pin.sym} 720 1200 0 1 {name=l82 lab=vss}
-T {ND: 0.5/4 ng=1. mirror diode, long for matching} 760 1190 0 0 0.15 0.15 {}
-C {nmos_lv.sym} 700 1350 0 0 {name=NM w=0.5u l=4u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {lab_pin.sym} 720 1320 0 1 {name=l83 lab=x}
-C {lab_pin.sym} 680 1350 0 0 {name=l84 lab=yr}
-C {lab_pin.sym} 720 1380 0 1 {name=l85 lab=vss}
-C {lab_pin.sym} 720 1350 0 1 {name=l86 lab=vss}
-T {NM: 0.5/4 ng=1. match of ND} 760 1340 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 700 1500 0 0 {name=CX1 model=cap_cmim w=90e-6 l=90e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 700 1470 0 1 {name=l87 lab=x}
-C {lab_pin.sym} 700 1530 0 1 {name=l88 lab=vss}
-T {CX1: cap_cmim 90x90 um. 12 pF: CM loop integrator} 760 1490 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 700 1650 0 0 {name=CX2 model=cap_cmim w=90e-6 l=90e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 700 1620 0 1 {name=l89 lab=x}
-C {lab_pin.sym} 700 1680 0 1 {name=l90 lab=vss}
-T {CX2: cap_cmim 90x90 um. 12 pF: CM loop integrator} 760 1640 0 0 0.15 0.15 {}
-C {pmos_lv.sym} 1300 900 0 0 {name=PX w=4u l=1u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u}
-C {lab_pin.sym} 1320 870 0 1 {name=l91 lab=q}
-C {lab_pin.sym} 1280 900 0 0 {name=l92 lab=x}
-C {lab_pin.sym} 1320 930 0 1 {name=l93 lab=sx}
-C {lab_pin.sym} 1320 900 0 1 {name=l94 lab=vdd}
-T {PX: 4/1 ng=1. loop transconductor, 2-25 uA} 1360 890 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1300 1050 0 0 {name=RX w=0.5e-6 l=9.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1300 1020 0 1 {name=l95 lab=vdd}
-C {lab_pin.sym} 1300 1080 0 1 {name=l96 lab=sx}
-T {RX: rppd 0.5/9.6 um. 5 kOhm degeneration: 40/RX sets the bleed current per volt at x} 1360 1040 0 0 0.15 0.15 {}
-C {nmos_lv.sym} 1300 1200 0 0 {name=NQ w=2u l=1u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {lab_pin.sym} 1320 1170 0 1 {name=l97 lab=q}
-C {lab_pin.sym} 1280 1200 0 0 {name=l98 lab=q}
-C {lab_pin.sym} 1320 1230 0 1 {name=l99 lab=vss}
-C {lab_pin.sym} 1320 1200 0 1 {name=l100 lab=vss}
-T {NQ: 2/1 ng=1. mirror diode} 1360 1190 0 0 0.15 0.15 {}
-C {nmos_lv.sym} 1300 1350 0 0 {name=NR w=2u l=1u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {lab_pin.sym} 1320 1320 0 1 {name=l101 lab=vb_bleed}
-C {lab_pin.sym} 1280 1350 0 0 {name=l102 lab=q}
-C {lab_pin.sym} 1320 1380 0 1 {name=l103 lab=vss}
-C {lab_pin.sym} 1320 1350 0 1 {name=l104 lab=vss}
-T {NR: 2/1 ng=1. pulls the bleed diode} 1360 1340 0 0 0.15 0.15 {}
-C {pmos_lv.sym} 1300 1500 0 0 {name=MBD w=1u l=0.5u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {lab_pin.sym} 1320 1470 0 1 {name=l105 lab=vb_bleed}
-C {lab_pin.sym} 1280 1500 0 0 {name=l106 lab=vb_bleed}
-C {lab_pin.sym} 1320 1530 0 1 {name=l107 lab=vdd}
-C {lab_pin.sym} 1320 1500 0 1 {name=l108 lab=vdd}
-T {MBD: 1/0.5 ng=1. bleed diode, 1/40 of a 40/0.5 bleed} 1360 1490 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1300 1650 0 0 {name=CB model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1300 1620 0 1 {name=l109 lab=vdd}
-C {lab_pin.sym} 1300 1680 0 1 {name=l110 lab=vb_bleed}
-T {CB: cap_cmim 30x30 um. 1.35 pF decoupling to vdd} 1360 1640 0 0 0.15 0.15 {}
-T {vtune servo (R1). MREP: M_L replica at the target density (~33 uA in one 5/0.13 finger) gives the output CM level vrep. MT, a copy of one triode branch (source and bulk at vrep, gate vtune), and RREF carry ~1.3 uA each; the OTA (PA/PB, NA/NB) drives vtune until both drops match, so each branch is 13.4 kOhm and a side's R_AI = (2 branches) || RB = 1.6 kOhm. Where the triode cannot get there (ss_cold: off at the 0.45 V CM) MT's drop grows, the OTA rails and vtune rests at 0 V; RB bounds R_AI.} 2000 720 0 0 0.2 0.2 {}
-C {pmos_lv.sym} 2000 900 0 0 {name=MREP w=5u l=0.13u ng=1 m=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u}
-C {lab_pin.sym} 2020 870 0 1 {name=l111 lab=vrep}
-C {lab_pin.sym} 1980 900 0 0 {name=l112 lab=vrep}
-C {lab_pin.sym} 2020 930 0 1 {name=l113 lab=vdd}
-C {lab_pin.sym} 2020 900 0 1 {name=l114 lab=vdd}
-T {MREP: 5/0.13 ng=1. M_L replica: one 5 um finger of M_L at ~33 uA, ~7 uA/um} 2060 890 0 0 0.15 0.15 {}
-C {pmos_lv.sym} 2000 1050 0 0 {name=MT w=4u l=0.5u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u}
-C {lab_pin.sym} 2020 1020 0 1 {name=l115 lab=dt}
-C {lab_pin.sym} 1980 1050 0 0 {name=l116 lab=vtune_fb}
-C {lab_pin.sym} 2020 1080 0 1 {name=l117 lab=vrep}
-C {lab_pin.sym} 2020 1050 0 1 {name=l118 lab=vrep}
-T {MT: 4/0.5 ng=1. copy of one triode branch} 2060 1040 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 2000 1350 0 0 {name=RREF w=0.5e-6 l=25.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2000 1320 0 1 {name=l119 lab=vrep}
-C {lab_pin.sym} 2000 1380 0 1 {name=l120 lab=de}
-T {RREF: rppd 0.5/25.8 um. 13.4 kOhm = 2 x 6.7 kOhm, the triodes' share of a side: 6.7k || RB 2.1k = 1.6k; rppd like RB, so both track} 2060 1340 0 0 0.15 0.15 {}
-C {pmos_lv.sym} 2000 1500 0 0 {name=PT w=2u l=4u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {lab_pin.sym} 2020 1470 0 1 {name=l121 lab=tl}
-C {lab_pin.sym} 1980 1500 0 0 {name=l122 lab=vb_dac}
-C {lab_pin.sym} 2020 1530 0 1 {name=l123 lab=vdd}
-C {lab_pin.sym} 2020 1500 0 1 {name=l124 lab=vdd}
-T {PT: 2/4 ng=1. OTA tail, 2 uA off the DAC unit line} 2060 1490 0 0 0.15 0.15 {}
-C {pmos_lv.sym} 2000 1650 0 0 {name=PA w=8u l=2u ng=1 m=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u}
-C {lab_pin.sym} 2020 1620 0 1 {name=l125 lab=oa}
-C {lab_pin.sym} 1980 1650 0 0 {name=l126 lab=dt}
-C {lab_pin.sym} 2020 1680 0 1 {name=l127 lab=tl}
-C {lab_pin.sym} 2020 1650 0 1 {name=l128 lab=tl}
-T {PA: 8/2 ng=1. OTA pair in weak inversion (headroom at ss_cold); wide for low V_SG (tail headroom), L=2 for low systematic offset} 2060 1640 0 0 0.15 0.15 {}
-C {pmos_lv.sym} 2000 1800 0 0 {name=PB w=8u l=2u ng=1 m=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u}
-C {lab_pin.sym} 2020 1770 0 1 {name=l129 lab=vtune}
-C {lab_pin.sym} 1980 1800 0 0 {name=l130 lab=de}
-C {lab_pin.sym} 2020 1830 0 1 {name=l131 lab=tl}
-C {lab_pin.sym} 2020 1800 0 1 {name=l132 lab=tl}
-T {PB: 8/2 ng=1. match of PA} 2060 1790 0 0 0.15 0.15 {}
-C {nmos_lv.sym} 2600 1650 0 0 {name=NA w=1u l=8u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {lab_pin.sym} 2620 1620 0 1 {name=l133 lab=oa}
-C {lab_pin.sym} 2580 1650 0 0 {name=l134 lab=oa}
-C {lab_pin.sym} 2620 1680 0 1 {name=l135 lab=vss}
-C {lab_pin.sym} 2620 1650 0 1 {name=l136 lab=vss}
-T {NA: 1/8 ng=1. OTA mirror diode; long and out of weak inversion, so V_DS mismatch with NB costs little offset} 2660 1640 0 0 0.15 0.15 {}
-C {nmos_lv.sym} 2600 1800 0 0 {name=NB w=1u l=8u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {lab_pin.sym} 2620 1770 0 1 {name=l137 lab=vtune}
-C {lab_pin.sym} 2580 1800 0 0 {name=l138 lab=oa}
-C {lab_pin.sym} 2620 1830 0 1 {name=l139 lab=vss}
-C {lab_pin.sym} 2620 1800 0 1 {name=l140 lab=vss}
-T {NB: 1/8 ng=1. OTA output; pulls vtune to 0 V when MT's drop exceeds RREF's} 2660 1790 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 2600 1950 0 0 {name=CT model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2600 1920 0 1 {name=l141 lab=vdd}
-C {lab_pin.sym} 2600 1980 0 1 {name=l142 lab=vtune}
-T {CT: cap_cmim 30x30 um. 1.35 pF: vtune decoupling and servo compensation} 2660 1940 0 0 0.15 0.15 {}
+T {N0: 10/1 ng=5: diode for the 50 uA bench current} 60 -10 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 0 150 0 0 {name=CI model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 0 120 0 1 {name=l5 lab=ibias}
+C {lab_pin.sym} 0 180 0 1 {name=l6 lab=vss}
+T {CI: cap_cmim 20x20 um, 0.6 pF: NMOS gate line decoupled to its source rail} 60 140 0 0 0.15 0.15 {}
+C {nmos_lv.sym} 0 300 0 0 {name=N1 w=10.5u l=1u ng=5 m=1 as=2.31p ad=2.31p ps=14.8u pd=14.8u}
+C {lab_pin.sym} 20 270 0 1 {name=l7 lab=vbp_tia}
+C {lab_pin.sym} -20 300 0 0 {name=l8 lab=ibias}
+C {lab_pin.sym} 20 330 0 1 {name=l9 lab=vss}
+C {lab_pin.sym} 20 300 0 1 {name=l10 lab=vss}
+T {N1: 10.5/1 ng=5: 50 uA into the vbp_tia diode (+5 % W for its lower V_DS)} 60 290 0 0 0.15 0.15 {}
+C {pmos_lv.sym} 0 450 0 0 {name=PTIA w=2u l=0.5u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {lab_pin.sym} 20 420 0 1 {name=l11 lab=vbp_tia}
+C {lab_pin.sym} -20 450 0 0 {name=l12 lab=vbp_tia}
+C {lab_pin.sym} 20 480 0 1 {name=l13 lab=vdd}
+C {lab_pin.sym} 20 450 0 1 {name=l14 lab=vdd}
+T {PTIA: 2/0.5: one diode at 50 uA; the TIA loads are W-scaled copies} 60 440 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 0 600 0 0 {name=CTIA model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 0 570 0 1 {name=l15 lab=vdd}
+C {lab_pin.sym} 0 630 0 1 {name=l16 lab=vbp_tia}
+T {CTIA: cap_cmim 20x20 um, 0.6 pF decoupling to vdd} 60 590 0 0 0.15 0.15 {}
+T {DAC reference: I_ref = V_GS(M1)/RC + dV_GS(M3,M4)/RP, both rppd like the TIA feedback resistors, so I_u x RF is free of the sheet resistance; the CTAT V_GS and the PTAT dV_GS are weighted to cancel the stage gain drift over temperature.} 0 -100 0 0 0.2 0.2 {}
+C {nmos_lv.sym} 0 750 0 0 {name=NS1 w=1u l=1u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 20 720 0 1 {name=l17 lab=p1}
+C {lab_pin.sym} -20 750 0 0 {name=l18 lab=ibias}
+C {lab_pin.sym} 20 780 0 1 {name=l19 lab=vss}
+C {lab_pin.sym} 20 750 0 1 {name=l20 lab=vss}
+T {NS1: 1/1: 5 uA for the reference legs} 60 740 0 0 0.15 0.15 {}
+C {pmos_lv.sym} 0 900 0 0 {name=PS1 w=2u l=2u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {lab_pin.sym} 20 870 0 1 {name=l21 lab=p1}
+C {lab_pin.sym} -20 900 0 0 {name=l22 lab=p1}
+C {lab_pin.sym} 20 930 0 1 {name=l23 lab=vdd}
+C {lab_pin.sym} 20 900 0 1 {name=l24 lab=vdd}
+T {PS1: 2/2: diode of the reference legs} 60 890 0 0 0.15 0.15 {}
+C {pmos_lv.sym} 0 1050 0 0 {name=PS2 w=2u l=2u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {lab_pin.sym} 20 1020 0 1 {name=l25 lab=d1}
+C {lab_pin.sym} -20 1050 0 0 {name=l26 lab=p1}
+C {lab_pin.sym} 20 1080 0 1 {name=l27 lab=vdd}
+C {lab_pin.sym} 20 1050 0 1 {name=l28 lab=vdd}
+T {PS2: 2/2: 5 uA into M1} 60 1040 0 0 0.15 0.15 {}
+C {pmos_lv.sym} 0 1200 0 0 {name=PS3 w=2u l=2u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {lab_pin.sym} 20 1170 0 1 {name=l29 lab=g3}
+C {lab_pin.sym} -20 1200 0 0 {name=l30 lab=p1}
+C {lab_pin.sym} 20 1230 0 1 {name=l31 lab=vdd}
+C {lab_pin.sym} 20 1200 0 1 {name=l32 lab=vdd}
+T {PS3: 2/2: 5 uA into M3} 60 1190 0 0 0.15 0.15 {}
+C {nmos_lv.sym} 0 1350 0 0 {name=M1 w=2u l=2u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {lab_pin.sym} 20 1320 0 1 {name=l33 lab=d1}
+C {lab_pin.sym} -20 1350 0 0 {name=l34 lab=xc}
+C {lab_pin.sym} 20 1380 0 1 {name=l35 lab=vss}
+C {lab_pin.sym} 20 1350 0 1 {name=l36 lab=vss}
+T {M1: 2/2: its V_GS at 5 uA (near its zero-TC point) sets xc through M2} 60 1340 0 0 0.15 0.15 {}
+C {nmos_lv.sym} 0 1500 0 0 {name=M2 w=4u l=1u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+C {lab_pin.sym} 20 1470 0 1 {name=l37 lab=ir}
+C {lab_pin.sym} -20 1500 0 0 {name=l38 lab=d1}
+C {lab_pin.sym} 20 1530 0 1 {name=l39 lab=xc}
+C {lab_pin.sym} 20 1500 0 1 {name=l40 lab=vss}
+T {M2: 4/1: follower that holds xc at V_GS(M1); passes V_GS/RC to ir} 60 1490 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 0 1650 0 0 {name=RC w=0.5e-6 l=126e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 1620 0 1 {name=l41 lab=xc}
+C {lab_pin.sym} 0 1680 0 1 {name=l42 lab=vss}
+T {RC: rppd 0.5/126 um, 64 kOhm: V_GS(M1)/RC} 60 1640 0 0 0.15 0.15 {}
+C {nmos_lv.sym} 0 1800 0 0 {name=M3 w=4u l=1u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+C {lab_pin.sym} 20 1770 0 1 {name=l43 lab=g3}
+C {lab_pin.sym} -20 1800 0 0 {name=l44 lab=g3}
+C {lab_pin.sym} 20 1830 0 1 {name=l45 lab=vss}
+C {lab_pin.sym} 20 1800 0 1 {name=l46 lab=vss}
+T {M3: 4/1: weak inversion diode at 5 uA} 60 1790 0 0 0.15 0.15 {}
+C {nmos_lv.sym} 700 0 0 0 {name=M4 w=32u l=1u ng=8 m=1 as=7.28p ad=6.08p ps=43.64u pd=35.04u}
+C {lab_pin.sym} 720 -30 0 1 {name=l47 lab=ir}
+C {lab_pin.sym} 680 0 0 0 {name=l48 lab=g3}
+C {lab_pin.sym} 720 30 0 1 {name=l49 lab=yp}
+C {lab_pin.sym} 720 0 0 1 {name=l50 lab=vss}
+T {M4: 32/1 ng=8: 8 x M3; (V_GS3 - V_GS4)/RP is PTAT ~5 uA} 760 -10 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 700 150 0 0 {name=RP w=0.5e-6 l=37e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 700 120 0 1 {name=l51 lab=yp}
+C {lab_pin.sym} 700 180 0 1 {name=l52 lab=vss}
+T {RP: rppd 0.5/37 um, 19 kOhm; RC/RP sets the temperature balance} 760 140 0 0 0.15 0.15 {}
+C {pmos_lv.sym} 700 300 0 0 {name=PR1 w=16u l=1u ng=2 m=1 as=5.44p ad=3.04p ps=33.36u pd=16.76u}
+C {lab_pin.sym} 720 270 0 1 {name=l53 lab=ir}
+C {lab_pin.sym} 680 300 0 0 {name=l54 lab=ir}
+C {lab_pin.sym} 720 330 0 1 {name=l55 lab=vdd}
+C {lab_pin.sym} 720 300 0 1 {name=l56 lab=vdd}
+T {PR1: 16/1 ng=2: wide diode, low V_SG, so M2 and M4 keep their V_DS at ss_cold} 760 290 0 0 0.15 0.15 {}
+C {pmos_lv.sym} 700 450 0 0 {name=PR2 w=16u l=1u ng=2 m=1 as=5.44p ad=3.04p ps=33.36u pd=16.76u}
+C {lab_pin.sym} 720 420 0 1 {name=l57 lab=nr}
+C {lab_pin.sym} 680 450 0 0 {name=l58 lab=ir}
+C {lab_pin.sym} 720 480 0 1 {name=l59 lab=vdd}
+C {lab_pin.sym} 720 450 0 1 {name=l60 lab=vdd}
+T {PR2: 16/1 ng=2: copy of PR1} 760 440 0 0 0.15 0.15 {}
+C {nmos_lv.sym} 700 600 0 0 {name=NR1 w=4u l=4u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+C {lab_pin.sym} 720 570 0 1 {name=l61 lab=nr}
+C {lab_pin.sym} 680 600 0 0 {name=l62 lab=nr}
+C {lab_pin.sym} 720 630 0 1 {name=l63 lab=vss}
+C {lab_pin.sym} 720 600 0 1 {name=l64 lab=vss}
+T {NR1: 4/4: diode, long for r_out} 760 590 0 0 0.15 0.15 {}
+C {nmos_lv.sym} 700 750 0 0 {name=NR2 w=4u l=4u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+C {lab_pin.sym} 720 720 0 1 {name=l65 lab=vb_dac}
+C {lab_pin.sym} 680 750 0 0 {name=l66 lab=nr}
+C {lab_pin.sym} 720 780 0 1 {name=l67 lab=vss}
+C {lab_pin.sym} 720 750 0 1 {name=l68 lab=vss}
+T {NR2: 4/4: sinks I_ref from the vb_dac diode} 760 740 0 0 0.15 0.15 {}
+C {pmos_lv.sym} 700 900 0 0 {name=PDAC w=6u l=2u ng=20 m=1 as=1.23p ad=1.14p ps=14.8u pd=13.6u}
+C {lab_pin.sym} 720 870 0 1 {name=l69 lab=vb_dac}
+C {lab_pin.sym} 680 900 0 0 {name=l70 lab=vb_dac}
+C {lab_pin.sym} 720 930 0 1 {name=l71 lab=vdd}
+C {lab_pin.sym} 720 900 0 1 {name=l72 lab=vdd}
+T {PDAC: 6/2 ng=20: 20 DAC unit fingers of 0.3/2 (same finger width as a unit), I_u = I_ref/20 ~0.6 uA} 760 890 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 700 1050 0 0 {name=CDAC model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 700 1020 0 1 {name=l73 lab=vdd}
+C {lab_pin.sym} 700 1080 0 1 {name=l74 lab=vb_dac}
+T {CDAC: cap_cmim 20x20 um, 0.6 pF decoupling to vdd} 760 1040 0 0 0.15 0.15 {}
+T {CM loop (R2): MREP is M_L replica at its target density, drain on gate as M_L is, so vrep is the output CM that puts M_L at its current. MCA (gate vcm) and MCB (gate vrep) compare the two; the difference integrates on CX at x. PX (degenerated by RX) feeds NQ:NR, which pull the bleed diode MBD; the bleeds copy MBD 24:1.} 0 1900 0 0 0.2 0.2 {}
+C {pmos_lv.sym} 700 1200 0 0 {name=MREP w=20u l=0.3u ng=2 m=1 as=6.8p ad=3.8p ps=41.36u pd=20.76u}
+C {lab_pin.sym} 720 1170 0 1 {name=l75 lab=vrep}
+C {lab_pin.sym} 680 1200 0 0 {name=l76 lab=vrep}
+C {lab_pin.sym} 720 1230 0 1 {name=l77 lab=vdd}
+C {lab_pin.sym} 720 1200 0 1 {name=l78 lab=vdd}
+T {MREP: 20/0.3 ng=2: M_L replica, two of its 10 um fingers; M_L = 12 x MREP} 760 1190 0 0 0.15 0.15 {}
+C {nmos_lv.sym} 700 1350 0 0 {name=M5 w=32u l=1u ng=8 m=1 as=7.28p ad=6.08p ps=43.64u pd=35.04u}
+C {lab_pin.sym} 720 1320 0 1 {name=l79 lab=vrep}
+C {lab_pin.sym} 680 1350 0 0 {name=l80 lab=g3}
+C {lab_pin.sym} 720 1380 0 1 {name=l81 lab=yq}
+C {lab_pin.sym} 720 1350 0 1 {name=l82 lab=vss}
+T {M5: 32/1 ng=8: PTAT sink (V_GS3 - V_GS5)/RQ ~8 uA into MREP, so gm_L drifts less with temperature} 760 1340 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 700 1500 0 0 {name=RQ w=0.5e-6 l=19e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 700 1470 0 1 {name=l83 lab=yq}
+C {lab_pin.sym} 700 1530 0 1 {name=l84 lab=vss}
+T {RQ: rppd 0.5/19 um, 10 kOhm} 760 1490 0 0 0.15 0.15 {}
+C {pmos_lv.sym} 700 1650 0 0 {name=MCA w=1u l=2u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 720 1620 0 1 {name=l85 lab=yr}
+C {lab_pin.sym} 680 1650 0 0 {name=l86 lab=vcm}
+C {lab_pin.sym} 720 1680 0 1 {name=l87 lab=vdd}
+C {lab_pin.sym} 720 1650 0 1 {name=l88 lab=vdd}
+T {MCA: 1/2: comparator, ~0.2 uA in weak inversion} 760 1640 0 0 0.15 0.15 {}
+C {pmos_lv.sym} 700 1800 0 0 {name=MCB w=1u l=2u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 720 1770 0 1 {name=l89 lab=x}
+C {lab_pin.sym} 680 1800 0 0 {name=l90 lab=vrep}
+C {lab_pin.sym} 720 1830 0 1 {name=l91 lab=vdd}
+C {lab_pin.sym} 720 1800 0 1 {name=l92 lab=vdd}
+T {MCB: 1/2: match of MCA} 760 1790 0 0 0.15 0.15 {}
+C {nmos_lv.sym} 1400 0 0 0 {name=ND w=1u l=16u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 1420 -30 0 1 {name=l93 lab=yr}
+C {lab_pin.sym} 1380 0 0 0 {name=l94 lab=yr}
+C {lab_pin.sym} 1420 30 0 1 {name=l95 lab=vss}
+C {lab_pin.sym} 1420 0 0 1 {name=l96 lab=vss}
+T {ND: 1/16: mirror diode, long so the V_DS difference to NM costs < 2 mV of offset} 1460 -10 0 0 0.15 0.15 {}
+C {nmos_lv.sym} 1400 150 0 0 {name=NM w=1u l=16u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 1420 120 0 1 {name=l97 lab=x}
+C {lab_pin.sym} 1380 150 0 0 {name=l98 lab=yr}
+C {lab_pin.sym} 1420 180 0 1 {name=l99 lab=vss}
+C {lab_pin.sym} 1420 150 0 1 {name=l100 lab=vss}
+T {NM: 1/16: match of ND} 1460 140 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1400 300 0 0 {name=CX1 model=cap_cmim w=90e-6 l=90e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1400 270 0 1 {name=l101 lab=x}
+C {lab_pin.sym} 1400 330 0 1 {name=l102 lab=vss}
+T {CX1: cap_cmim 90x90 um, 12 pF: CM loop integrator} 1460 290 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1400 450 0 0 {name=CX2 model=cap_cmim w=90e-6 l=90e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1400 420 0 1 {name=l103 lab=x}
+C {lab_pin.sym} 1400 480 0 1 {name=l104 lab=vss}
+T {CX2: cap_cmim 90x90 um, 12 pF: CM loop integrator} 1460 440 0 0 0.15 0.15 {}
+C {pmos_lv.sym} 1400 600 0 0 {name=PX w=4u l=1u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+C {lab_pin.sym} 1420 570 0 1 {name=l105 lab=q}
+C {lab_pin.sym} 1380 600 0 0 {name=l106 lab=x}
+C {lab_pin.sym} 1420 630 0 1 {name=l107 lab=sx}
+C {lab_pin.sym} 1420 600 0 1 {name=l108 lab=vdd}
+T {PX: 4/1: loop transconductor, 2-25 uA} 1460 590 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1400 750 0 0 {name=RX w=0.5e-6 l=9.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1400 720 0 1 {name=l109 lab=vdd}
+C {lab_pin.sym} 1400 780 0 1 {name=l110 lab=sx}
+T {RX: rppd 0.5/9.6 um, 5 kOhm degeneration} 1460 740 0 0 0.15 0.15 {}
+C {nmos_lv.sym} 1400 900 0 0 {name=NQ w=2u l=1u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {lab_pin.sym} 1420 870 0 1 {name=l111 lab=q}
+C {lab_pin.sym} 1380 900 0 0 {name=l112 lab=q}
+C {lab_pin.sym} 1420 930 0 1 {name=l113 lab=vss}
+C {lab_pin.sym} 1420 900 0 1 {name=l114 lab=vss}
+T {NQ: 2/1: mirror diode} 1460 890 0 0 0.15 0.15 {}
+C {nmos_lv.sym} 1400 1050 0 0 {name=NR w=2u l=1u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {lab_pin.sym} 1420 1020 0 1 {name=l115 lab=vb_bleed}
+C {lab_pin.sym} 1380 1050 0 0 {name=l116 lab=q}
+C {lab_pin.sym} 1420 1080 0 1 {name=l117 lab=vss}
+C {lab_pin.sym} 1420 1050 0 1 {name=l118 lab=vss}
+T {NR: 2/1: pulls the bleed diode} 1460 1040 0 0 0.15 0.15 {}
+C {nmos_lv.sym} 1400 1200 0 0 {name=N7 w=0.5u l=1u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {lab_pin.sym} 1420 1170 0 1 {name=l119 lab=vb_bleed}
+C {lab_pin.sym} 1380 1200 0 0 {name=l120 lab=ibias}
+C {lab_pin.sym} 1420 1230 0 1 {name=l121 lab=vss}
+C {lab_pin.sym} 1420 1200 0 1 {name=l122 lab=vss}
+T {N7: 0.5/1: 2.5 uA floor in the bleed diode} 1460 1190 0 0 0.15 0.15 {}
+C {pmos_lv.sym} 1400 1350 0 0 {name=MBD w=1u l=0.5u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 1420 1320 0 1 {name=l123 lab=vb_bleed}
+C {lab_pin.sym} 1380 1350 0 0 {name=l124 lab=vb_bleed}
+C {lab_pin.sym} 1420 1380 0 1 {name=l125 lab=vdd}
+C {lab_pin.sym} 1420 1350 0 1 {name=l126 lab=vdd}
+T {MBD: 1/0.5: bleed diode, 1/24 of a bleed} 1460 1340 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1400 1500 0 0 {name=CB model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1400 1470 0 1 {name=l127 lab=vdd}
+C {lab_pin.sym} 1400 1530 0 1 {name=l128 lab=vb_bleed}
+T {CB: cap_cmim 30x30 um, 1.35 pF decoupling to vdd} 1460 1490 0 0 0.15 0.15 {}
+T {vtune servo (R1, R17): MT, one triode branch with its source and bulk at vrep and its gate at vtune_fb, and RREF carry equal sense currents; the two-stage OTA (PA/PB, NA/NB, N2S/P2S) drives vtune until both drops match, so a branch equals RREF and the six in parallel with RB give R_g. The first stage sees equal V_DS on NA and NB (N2S is 2 x NA at 2 x its current), so the servo has no systematic offset.} 0 2000 0 0 0.2 0.2 {}
+C {pmos_lv.sym} 1400 1650 0 0 {name=MT w=12u l=0.3u ng=2 m=1 as=4.08p ad=2.28p ps=25.36u pd=12.76u}
+C {lab_pin.sym} 1420 1620 0 1 {name=l129 lab=dt}
+C {lab_pin.sym} 1380 1650 0 0 {name=l130 lab=vtune_fb}
+C {lab_pin.sym} 1420 1680 0 1 {name=l131 lab=vrep}
+C {lab_pin.sym} 1420 1650 0 1 {name=l132 lab=vrep}
+T {MT: 12/0.3 ng=2: copy of one triode branch} 1460 1640 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1400 1800 0 0 {name=RREF w=0.5e-6 l=16.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1400 1770 0 1 {name=l133 lab=vrep}
+C {lab_pin.sym} 1400 1830 0 1 {name=l134 lab=de}
+T {RREF: rppd 0.5/16.5 um, 8.4 kOhm: one branch target; six branches in parallel with RB set R_g} 1460 1790 0 0 0.15 0.15 {}
+C {nmos_lv.sym} 2100 0 0 0 {name=N4 w=1u l=5u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 2120 -30 0 1 {name=l135 lab=dt}
+C {lab_pin.sym} 2080 0 0 0 {name=l136 lab=ibias}
+C {lab_pin.sym} 2120 30 0 1 {name=l137 lab=vss}
+C {lab_pin.sym} 2120 0 0 1 {name=l138 lab=vss}
+T {N4: 1/5: ~1.5 uA sense current through MT: ~10 mV, V_DS well below U_T} 2160 -10 0 0 0.15 0.15 {}
+C {nmos_lv.sym} 2100 150 0 0 {name=N5 w=1u l=5u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 2120 120 0 1 {name=l139 lab=de}
+C {lab_pin.sym} 2080 150 0 0 {name=l140 lab=ibias}
+C {lab_pin.sym} 2120 180 0 1 {name=l141 lab=vss}
+C {lab_pin.sym} 2120 150 0 1 {name=l142 lab=vss}
+T {N5: 1/5: the same current through RREF (match of N4)} 2160 140 0 0 0.15 0.15 {}
+C {pmos_lv.sym} 2100 300 0 0 {name=PTD w=16u l=1u ng=1 m=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u}
+C {lab_pin.sym} 2120 270 0 1 {name=l143 lab=vbt}
+C {lab_pin.sym} 2080 300 0 0 {name=l144 lab=vbt}
+C {lab_pin.sym} 2120 330 0 1 {name=l145 lab=vdd}
+C {lab_pin.sym} 2120 300 0 1 {name=l146 lab=vdd}
+T {PTD: 16/1: OTA bias diode, weak inversion so the tail needs little V_SD} 2160 290 0 0 0.15 0.15 {}
+C {nmos_lv.sym} 2100 450 0 0 {name=N6 w=0.4u l=1u ng=1 m=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u}
+C {lab_pin.sym} 2120 420 0 1 {name=l147 lab=vbt}
+C {lab_pin.sym} 2080 450 0 0 {name=l148 lab=ibias}
+C {lab_pin.sym} 2120 480 0 1 {name=l149 lab=vss}
+C {lab_pin.sym} 2120 450 0 1 {name=l150 lab=vss}
+T {N6: 0.4/1: 2 uA into PTD} 2160 440 0 0 0.15 0.15 {}
+C {pmos_lv.sym} 2100 600 0 0 {name=PT w=16u l=1u ng=1 m=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u}
+C {lab_pin.sym} 2120 570 0 1 {name=l151 lab=tl}
+C {lab_pin.sym} 2080 600 0 0 {name=l152 lab=vbt}
+C {lab_pin.sym} 2120 630 0 1 {name=l153 lab=vdd}
+C {lab_pin.sym} 2120 600 0 1 {name=l154 lab=vdd}
+T {PT: 16/1: OTA tail, 2 uA; its V_SD is V_SG(MREP) - V_SG(PA), 0.15 V at every corner} 2160 590 0 0 0.15 0.15 {}
+C {pmos_lv.sym} 2100 750 0 0 {name=PA w=100u l=0.4u ng=10 m=1 as=22p ad=19p ps=124.4u pd=103.8u}
+C {lab_pin.sym} 2120 720 0 1 {name=l155 lab=oa}
+C {lab_pin.sym} 2080 750 0 0 {name=l156 lab=de}
+C {lab_pin.sym} 2120 780 0 1 {name=l157 lab=tl}
+C {lab_pin.sym} 2120 750 0 1 {name=l158 lab=tl}
+T {PA: 100/0.4 ng=10: input pair at 0.01 uA/um, V_SG well below MREP, and WL = 40 um^2 for sigma(offset) ~0.5 mV} 2160 740 0 0 0.15 0.15 {}
+C {pmos_lv.sym} 2100 900 0 0 {name=PB w=100u l=0.4u ng=10 m=1 as=22p ad=19p ps=124.4u pd=103.8u}
+C {lab_pin.sym} 2120 870 0 1 {name=l159 lab=ob}
+C {lab_pin.sym} 2080 900 0 0 {name=l160 lab=dt}
+C {lab_pin.sym} 2120 930 0 1 {name=l161 lab=tl}
+C {lab_pin.sym} 2120 900 0 1 {name=l162 lab=tl}
+T {PB: 100/0.4 ng=10: match of PA} 2160 890 0 0 0.15 0.15 {}
+C {nmos_lv.sym} 2100 1050 0 0 {name=NA w=2u l=20u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {lab_pin.sym} 2120 1020 0 1 {name=l163 lab=oa}
+C {lab_pin.sym} 2080 1050 0 0 {name=l164 lab=oa}
+C {lab_pin.sym} 2120 1080 0 1 {name=l165 lab=vss}
+C {lab_pin.sym} 2120 1050 0 1 {name=l166 lab=vss}
+T {NA: 2/20: first-stage load diode, long for gain} 2160 1040 0 0 0.15 0.15 {}
+C {nmos_lv.sym} 2100 1200 0 0 {name=NB w=2u l=20u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {lab_pin.sym} 2120 1170 0 1 {name=l167 lab=ob}
+C {lab_pin.sym} 2080 1200 0 0 {name=l168 lab=oa}
+C {lab_pin.sym} 2120 1230 0 1 {name=l169 lab=vss}
+C {lab_pin.sym} 2120 1200 0 1 {name=l170 lab=vss}
+T {NB: 2/20: match of NA} 2160 1190 0 0 0.15 0.15 {}
+C {nmos_lv.sym} 2100 1350 0 0 {name=N2S w=4u l=20u ng=2 m=1 as=1.36p ad=0.76p ps=9.36u pd=4.76u}
+C {lab_pin.sym} 2120 1320 0 1 {name=l171 lab=vtune}
+C {lab_pin.sym} 2080 1350 0 0 {name=l172 lab=ob}
+C {lab_pin.sym} 2120 1380 0 1 {name=l173 lab=vss}
+C {lab_pin.sym} 2120 1350 0 1 {name=l174 lab=vss}
+T {N2S: 4/20 ng=2: second stage, 2 x NA at 2 uA; pulls vtune to ~0.1 V} 2160 1340 0 0 0.15 0.15 {}
+C {pmos_lv.sym} 2100 1500 0 0 {name=P2S w=16u l=1u ng=1 m=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u}
+C {lab_pin.sym} 2120 1470 0 1 {name=l175 lab=vtune}
+C {lab_pin.sym} 2080 1500 0 0 {name=l176 lab=vbt}
+C {lab_pin.sym} 2120 1530 0 1 {name=l177 lab=vdd}
+C {lab_pin.sym} 2120 1500 0 1 {name=l178 lab=vdd}
+T {P2S: 16/1: second-stage load, 2 uA} 2160 1490 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 2100 1650 0 0 {name=CC model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2100 1620 0 1 {name=l179 lab=vtune}
+C {lab_pin.sym} 2100 1680 0 1 {name=l180 lab=cz}
+T {CC: cap_cmim 40x40 um: Miller compensation of the servo} 2160 1640 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 2100 1800 0 0 {name=RZ w=0.5e-6 l=200e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2100 1770 0 1 {name=l181 lab=cz}
+C {lab_pin.sym} 2100 1830 0 1 {name=l182 lab=ob}
+T {RZ: rppd 0.5/200 um: nulling resistor, puts the Miller zero in the left half plane} 2160 1790 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 2800 0 0 0 {name=CT model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2800 -30 0 1 {name=l183 lab=vdd}
+C {lab_pin.sym} 2800 30 0 1 {name=l184 lab=vtune}
+T {CT: cap_cmim 30x30 um, 1.35 pF: holds vtune to vdd at signal frequencies} 2860 -10 0 0 0.15 0.15 {}

@@ -7,7 +7,7 @@ E {}
 T {strongarm: StrongARM latch + NOR SR latch; cmp = 1 when V(inp) > V(inn)} -600 -700 0 0 0.3 0.3 {}
 T {phi = NOR(clk, NOT cmp_en): evaluates while clk is low and cmp_en = 1 (fires on the falling clk edge),} -600 -660 0 0 0.2 0.2 {}
 T {resets while clk is high; cmp_en = 0 holds phi low (reset, no switching); the SR latch holds cmp.} -600 -630 0 0 0.2 0.2 {}
-T {Input pair sits behind rppd isolation (~8.4 kOhm, ~0.25 pF cap_cmim at each gate): the outputs see no gate capacitance at signal frequencies.} -600 -600 0 0 0.2 0.2 {}
+T {Input pair sits behind rppd isolation (~7.6 kOhm): the outputs see no gate capacitance at signal frequencies.} -600 -600 0 0 0.2 0.2 {}
 C {ipin.sym} -600 -550 0 0 {name=p1 lab=inp}
 C {ipin.sym} -600 -520 0 0 {name=p2 lab=inn}
 C {ipin.sym} -600 -490 0 0 {name=p3 lab=clk}
@@ -15,22 +15,14 @@ C {ipin.sym} -600 -460 0 0 {name=p4 lab=cmp_en}
 C {opin.sym} -600 -430 0 0 {name=p5 lab=cmp}
 C {iopin.sym} -600 -400 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -600 -370 0 0 {name=p7 lab=vss}
-C {sg13g2_pr/rppd.sym} -300 -300 0 0 {name=RIP w=0.5e-6 l=14.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -300 -300 0 0 {name=RIP w=1e-6 l=29e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -300 -330 0 1 {name=l1 lab=inp}
 C {lab_pin.sym} -300 -270 0 1 {name=l2 lab=gp}
-T {RIP: 0.5/14.5 um: ~7.6 kOhm; with CGP and the pair gate (~1 pF on) tau 8.2 ns at ss_cold, CM 0.6 V (block bench; 0.5/16 gave 10.2 ns at ss_cold, CM 0.5 V, over the 10 ns bound)} -260 -320 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} -300 -100 0 0 {name=RIN w=0.5e-6 l=14.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {RIP: 1/29 um, ~7.6 kOhm: tau 8.9 ns with the pair's gate on (~1.1 pF) at ss_cold; 1 um wide so that the sheet mismatch (1.5 %/sqrt(WL)) leaves the kickback's recovery matched. No gate cap_cmim: it would take tau past 10 ns, and the limited tail keeps the common-mode kick at the gate under 100 mV} -260 -320 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} -300 -100 0 0 {name=RIN w=1e-6 l=29e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -300 -130 0 1 {name=l3 lab=inn}
 C {lab_pin.sym} -300 -70 0 1 {name=l4 lab=gn}
 T {RIN: equal to RIP} -260 -120 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} -100 -300 0 0 {name=CGP model=cap_cmim w=13e-6 l=13e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} -100 -330 0 1 {name=l5 lab=gp}
-C {lab_pin.sym} -100 -270 0 1 {name=l6 lab=vss}
-T {CGP: 13x13 um, ~0.25 pF: holds the gate against the pair's channel charge at eval/reset (kickback)} -60 -320 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} -100 -100 0 0 {name=CGN model=cap_cmim w=13e-6 l=13e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} -100 -130 0 1 {name=l7 lab=gn}
-C {lab_pin.sym} -100 -70 0 1 {name=l8 lab=vss}
-T {CGN: equal to CGP} -60 -120 0 0 0.15 0.15 {}
 T {clock gate} -600 80 0 0 0.2 0.2 {}
 C {pmos_lv.sym} -550 150 0 0 {name=MPEN w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {lab_pin.sym} -530 120 0 1 {name=l9 lab=en_b}
@@ -68,48 +60,48 @@ C {lab_pin.sym} -280 540 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} -280 510 0 1 {name=l32 lab=vss}
 T {MNG2: 1/0.13, holds phi low while idle} -240 490 0 0 0.15 0.15 {}
 T {StrongARM core} 300 -520 0 0 0.2 0.2 {}
-C {nmos_lv.sym} 600 500 0 0 {name=MT w=4u l=0.13u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+C {nmos_lv.sym} 600 500 0 0 {name=MT w=0.5u l=1u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
 C {lab_pin.sym} 620 470 0 1 {name=l33 lab=tail}
 C {lab_pin.sym} 580 500 0 0 {name=l34 lab=phi}
 C {lab_pin.sym} 620 530 0 1 {name=l35 lab=vss}
 C {lab_pin.sym} 620 500 0 1 {name=l36 lab=vss}
-T {MT: 4/0.13, tail switch: wide so the pair's sources fall near 0 V at 0.5 V input CM} 660 480 0 0 0.15 0.15 {}
-C {nmos_lv.sym} 400 350 0 0 {name=M1 w=32u l=1.5u ng=4 m=1 as=8.48p ad=6.08p ps=50.12u pd=33.52u}
+T {MT: 0.5/1, current-limiting tail: the pair integrates at low overdrive (high gm/I), which divides the latch's and the pair's current-factor mismatch by a larger gain (a 4/0.13 switch: sigma 1.9 mV at tt)} 660 480 0 0 0.15 0.15 {}
+C {nmos_lv.sym} 400 350 0 0 {name=M1 w=64u l=1.5u ng=8 m=1 as=14.56p ad=12.16p ps=83.64u pd=67.04u}
 C {lab_pin.sym} 420 320 0 1 {name=l37 lab=xn}
 C {lab_pin.sym} 380 350 0 0 {name=l38 lab=gp}
 C {lab_pin.sym} 420 380 0 1 {name=l39 lab=tail}
 C {lab_pin.sym} 420 350 0 1 {name=l40 lab=vss}
-T {M1: 32/1.5 x4, input (inp): WL = 48 um^2; kit draws 3.9 mV/sqrt(WL) per device, pair sigma = 5.5/sqrt(48) = 0.80 mV; long L, V_T ~0.3 V for 0.5 V CM} 460 330 0 0 0.15 0.15 {}
-C {nmos_lv.sym} 800 350 0 0 {name=M2 w=32u l=1.5u ng=4 m=1 as=8.48p ad=6.08p ps=50.12u pd=33.52u}
+T {M1: 64/1.5 x8, input (inp): WL = 96 um^2, 3.9 mV/sqrt(WL) per device, 0.56 mV for the pair; W/L 43 keeps it near weak inversion at the tail's current; long L for V_T ~0.3 V at a 0.45 V input CM} 460 330 0 0 0.15 0.15 {}
+C {nmos_lv.sym} 800 350 0 0 {name=M2 w=64u l=1.5u ng=8 m=1 as=14.56p ad=12.16p ps=83.64u pd=67.04u}
 C {lab_pin.sym} 820 320 0 1 {name=l41 lab=xp}
 C {lab_pin.sym} 780 350 0 0 {name=l42 lab=gn}
 C {lab_pin.sym} 820 380 0 1 {name=l43 lab=tail}
 C {lab_pin.sym} 820 350 0 1 {name=l44 lab=vss}
-T {M2: 32/1.5 x4, input (inn), equal to M1} 860 330 0 0 0.15 0.15 {}
-C {nmos_lv.sym} 400 150 0 0 {name=M3 w=4u l=0.5u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+T {M2: 64/1.5 x8, input (inn), equal to M1} 860 330 0 0 0.15 0.15 {}
+C {nmos_lv.sym} 400 150 0 0 {name=M3 w=8u l=1u ng=1 m=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u}
 C {lab_pin.sym} 420 120 0 1 {name=l45 lab=on}
 C {lab_pin.sym} 380 150 0 0 {name=l46 lab=op}
 C {lab_pin.sym} 420 180 0 1 {name=l47 lab=xn}
 C {lab_pin.sym} 420 150 0 1 {name=l48 lab=vss}
-T {M3: 4/0.5, latch NMOS: WL = 2 um^2 (sigma dVT 3.9 mV) so that, divided by the pair's integration gain, it stays below the pair's share} 460 130 0 0 0.15 0.15 {}
-C {nmos_lv.sym} 800 150 0 0 {name=M4 w=4u l=0.5u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+T {M3: 8/1, latch NMOS: WL = 8 um^2 (sigma dVT 1.4 mV); divided by the integration gain it adds 0.2-0.4 mV at the input} 460 130 0 0 0.15 0.15 {}
+C {nmos_lv.sym} 800 150 0 0 {name=M4 w=8u l=1u ng=1 m=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u}
 C {lab_pin.sym} 820 120 0 1 {name=l49 lab=op}
 C {lab_pin.sym} 780 150 0 0 {name=l50 lab=on}
 C {lab_pin.sym} 820 180 0 1 {name=l51 lab=xp}
 C {lab_pin.sym} 820 150 0 1 {name=l52 lab=vss}
-T {M4: 4/0.5, equal to M3} 860 130 0 0 0.15 0.15 {}
-C {pmos_lv.sym} 400 -50 0 0 {name=M5 w=4u l=0.5u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+T {M4: 8/1, equal to M3} 860 130 0 0 0.15 0.15 {}
+C {pmos_lv.sym} 400 -50 0 0 {name=M5 w=4u l=1u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u}
 C {lab_pin.sym} 420 -80 0 1 {name=l53 lab=on}
 C {lab_pin.sym} 380 -50 0 0 {name=l54 lab=op}
 C {lab_pin.sym} 420 -20 0 1 {name=l55 lab=vdd}
 C {lab_pin.sym} 420 -50 0 1 {name=l56 lab=vdd}
-T {M5: 4/0.5, latch PMOS: WL = 2 um^2 (sigma dVT 2.2 mV); regenerates on/op to vdd} 460 -70 0 0 0.15 0.15 {}
-C {pmos_lv.sym} 800 -50 0 0 {name=M6 w=4u l=0.5u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+T {M5: 4/1, latch PMOS: WL = 4 um^2 (sigma dVT 1.1 mV); at 4/0.5 it added 0.25 mV at the input; regenerates on/op to vdd} 460 -70 0 0 0.15 0.15 {}
+C {pmos_lv.sym} 800 -50 0 0 {name=M6 w=4u l=1u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u}
 C {lab_pin.sym} 820 -80 0 1 {name=l57 lab=op}
 C {lab_pin.sym} 780 -50 0 0 {name=l58 lab=on}
 C {lab_pin.sym} 820 -20 0 1 {name=l59 lab=vdd}
 C {lab_pin.sym} 820 -50 0 1 {name=l60 lab=vdd}
-T {M6: 4/0.5, equal to M5} 860 -70 0 0 0.15 0.15 {}
+T {M6: 4/1, equal to M5} 860 -70 0 0 0.15 0.15 {}
 C {pmos_lv.sym} 100 -250 0 0 {name=MR1 w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {lab_pin.sym} 120 -280 0 1 {name=l61 lab=on}
 C {lab_pin.sym} 80 -250 0 0 {name=l62 lab=phi}

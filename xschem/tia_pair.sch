@@ -8,7 +8,7 @@ T {tia_pair: main and replica shunt-feedback TIA, identical; the replica input c
 T {Each side: NMOS common source M1, PMOS source load M3 (vbp_tia copy), diode NMOS M2 on the output that sets} -200 -260 0 0 0.2 0.2 {}
 T {the open-loop gain A = gm1/(gm2+gds) ~ 5 as a width ratio (tracks over corners, keeps the loop near one pole),} -200 -235 0 0 0.2 0.2 {}
 T {rppd RF from the output to fb (RF's input end; joined to the input gate outside, in rx_channel, so the loop can be broken).} -200 -210 0 0 0.2 0.2 {}
-T {Zt = (gm1*RF - 1)/gm1 * A/(1+A) ~ 2.2 kOhm; tt: ~1.4 mA a side, in ~0.60 V, out ~0.56 V, PM ~90 deg, BW ~1.1 GHz.} -200 -185 0 0 0.2 0.2 {}
+T {Zt = (gm1*RF - 1)/gm1 * A/(1+A) ~ 5.2 kOhm; tt: ~1.4 mA a side, out ~0.55 V, BW ~420 MHz with the gain stage input as load.} -200 -185 0 0 0.2 0.2 {}
 C {pmos_lv.sym} 0 0 0 0 {name=M3M w=60u l=0.5u ng=12 m=1 as=12.9p ad=11.4p ps=75.16u pd=64.56u}
 C {lab_pin.sym} -20 0 0 0 {name=l1 lab=vbp_tia}
 C {lab_pin.sym} 20 -30 0 1 {name=l2 lab=tia_m}
@@ -33,12 +33,12 @@ C {lab_pin.sym} 240 200 0 1 {name=l12 lab=vss}
 T {M2M: 8/0.13 x2, diode on the output, 1/6 of M1:} 260 250 0 0 0.15 0.15 {}
 T {~0.13 mA; output R ~ 1/(gm2+gds) ~ 420 Ohm sets A ~ 5,} 260 265 0 0 0.15 0.15 {}
 T {loop gain 14 dB, output pole well above the crossover} 260 280 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 480 100 0 0 {name=RFM w=1.0e-6 l=10.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 480 100 0 0 {name=RFM w=1.0e-6 l=23e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 480 70 0 1 {name=l13 lab=tia_m}
 C {lab_pin.sym} 480 130 0 1 {name=l14 lab=fb_m}
-T {RFM: rppd 1.0/10.3 um, 2.75 kOhm (260 Ohm/sq): sets Zt_diff to 2.5 kOhm with the gain stage,} 520 90 0 0 0.15 0.15 {}
-T {Zt ~2.0 kOhm with A ~5; carries the DAC's 16 uA} 520 105 0 0 0.15 0.15 {}
-T {(in 40 mV above out); noise 4kT/RF dominates} 520 120 0 0 0.15 0.15 {}
+T {RFM: rppd 1/23 um, 6.0 kOhm (260 Ohm/sq): Zt_se ~5.2 kOhm, TIA pole ~420 MHz for the AI to lift;} 520 90 0 0 0.15 0.15 {}
+T {its 4kT/RF is 2.3 pA/rtHz for the pair, about a third of the noise} 520 105 0 0 0.15 0.15 {}
+T {carries the DAC common-mode current (in ~55 mV above out)} 520 120 0 0 0.15 0.15 {}
 C {pmos_lv.sym} 900 0 0 0 {name=M3R w=60u l=0.5u ng=12 m=1 as=12.9p ad=11.4p ps=75.16u pd=64.56u}
 C {lab_pin.sym} 880 0 0 0 {name=l15 lab=vbp_tia}
 C {lab_pin.sym} 920 -30 0 1 {name=l16 lab=tia_r}
@@ -63,12 +63,12 @@ C {lab_pin.sym} 1140 200 0 1 {name=l26 lab=vss}
 T {M2R: 8/0.13 x2, diode on the output, 1/6 of M1:} 1160 250 0 0 0.15 0.15 {}
 T {~0.13 mA; output R ~ 1/(gm2+gds) ~ 420 Ohm sets A ~ 5,} 1160 265 0 0 0.15 0.15 {}
 T {loop gain 14 dB, output pole well above the crossover} 1160 280 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1380 100 0 0 {name=RFR w=1.0e-6 l=10.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1380 100 0 0 {name=RFR w=1.0e-6 l=23e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1380 70 0 1 {name=l27 lab=tia_r}
 C {lab_pin.sym} 1380 130 0 1 {name=l28 lab=fb_r}
-T {RFR: rppd 1.0/10.3 um, 2.75 kOhm (260 Ohm/sq): sets Zt_diff to 2.5 kOhm with the gain stage,} 1420 90 0 0 0.15 0.15 {}
-T {Zt ~2.0 kOhm with A ~5; carries the DAC's 16 uA} 1420 105 0 0 0.15 0.15 {}
-T {(in 40 mV above out); noise 4kT/RF dominates} 1420 120 0 0 0.15 0.15 {}
+T {RFR: rppd 1/23 um, 6.0 kOhm (260 Ohm/sq): Zt_se ~5.2 kOhm, TIA pole ~420 MHz for the AI to lift;} 1420 90 0 0 0.15 0.15 {}
+T {its 4kT/RF is 2.3 pA/rtHz for the pair, about a third of the noise} 1420 105 0 0 0.15 0.15 {}
+T {carries the DAC common-mode current (in ~55 mV above out)} 1420 120 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 1700 200 0 0 {name=CDUM model=cap_cmim w=11.5e-6 l=11.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1700 170 0 1 {name=l29 lab=in_r}
 C {lab_pin.sym} 1700 230 0 1 {name=l30 lab=vss}

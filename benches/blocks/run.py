@@ -1,28 +1,41 @@
 #!/usr/bin/env python3
-"""Run one design-time block deck at one corner, outside signoff.
+"""Run one deck at one corner, outside signoff.
 
-Block decks (benches/blocks/*.sp) are the designers' own benches for one leaf.
-This runner writes the same kind of header that signoff writes for its runs
-(kit model sections of the corner, .temp, .param vdd and the corner's params
-from signoff/rx.limits.toml), includes the netlists in build/netlist of the leaves it names, and runs
-ngspice once, single-threaded, in build/blocks/DECK_CORNER[_sSEED]/.
+Block decks (benches/blocks/*.sp) are the designers' own benches for one leaf; the channel
+decks (benches/*.sp) run here too, at corners that signoff does not hold. The runner writes
+the same kind of header that signoff writes for its runs (the kit's model sections of the
+corner, .temp, .param vdd and the corner's params), reads in the deck's `.include $ROOT/...`
+files, includes the netlists in build/netlist of the leaves it instantiates, and runs ngspice
+once, single-threaded, in build/blocks/DECK_CORNER[_sSEED]/ (or --out).
+
+Corners are those of signoff/rx.limits.toml and the crossings of benches/crossings.toml.
 
     python3 benches/blocks/run.py benches/blocks/tia_pair.sp --corner tt
     python3 benches/blocks/run.py benches/blocks/tia_pair.sp --corner ss_cold --seed 3
+    python3 benches/blocks/run.py benches/ac.sp --corner ff_cold_wcs --out build/crossings/ac
 
 --seed N selects the kit's mismatch sections with .option seed=N.
 It exits non-zero when ngspice does.
 """
 import argparse
-import re
 import os
 import pathlib
+import re
 import subprocess
 import sys
 import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 MODELS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models"
+CORNER_FILES = [ROOT / "signoff/rx.limits.toml", ROOT / "benches/crossings.toml"]
+
+
+def corners() -> dict:
+    found = {}
+    for path in CORNER_FILES:
+        for c in tomllib.loads(path.read_text()).get("corner", []):
+            found[c["name"]] = c
+    return found
 
 
 def header(corner: dict, seed: int | None) -> str:
@@ -30,11 +43,16 @@ def header(corner: dict, seed: int | None) -> str:
     proc = corner.get("process", "tt")
     res = {"wcs": "res_wcs", "bcs": "res_bcs"}.get(corner.get("res", ""), "res_typ")
     cap = {"wcs": "cap_wcs", "bcs": "cap_bcs"}.get(corner.get("cap", ""), "cap_typ")
+    hbt = {"wcs": "hbt_wcs", "bcs": "hbt_bcs"}.get(corner.get("hbt", ""), "hbt_typ")
     lines = [
-        f"* block run at {corner['name']}",
+        f"* run at {corner['name']}, {corner['vdd']} V, {corner['temp']} C",
         f".lib {MODELS}/cornerMOSlv.lib mos_{proc}{mm}",
+        f".lib {MODELS}/cornerMOShv.lib mos_{proc}{mm}",
         f".lib {MODELS}/cornerRES.lib {res}{mm}",
         f".lib {MODELS}/cornerCAP.lib {cap}{mm}",
+        f".lib {MODELS}/cornerHBT.lib {hbt}{mm}",
+        f".lib {MODELS}/cornerDIO.lib dio_{proc}",
+        f".include {MODELS}/sg13g2_bondpad.lib",
         f".option seed={seed if seed is not None else 1}",
         f".temp {corner['temp']}",
         f".param vdd={corner['vdd']}",
@@ -44,30 +62,44 @@ def header(corner: dict, seed: int | None) -> str:
     return "\n".join(lines) + "\n"
 
 
+def inline(text: str, seen: tuple = ()) -> str:
+    """The text with $ROOT replaced and each `.include` of a project file read in, as
+    signoff reads them for plain decks."""
+    out = []
+    for line in text.replace("$ROOT", str(ROOT)).splitlines():
+        mt = re.match(r"^\.include\s+['\"]?(\S+?)['\"]?\s*$", line, re.I)
+        path = pathlib.Path(mt.group(1)) if mt else None
+        if path and path.is_file() and ROOT in path.resolve().parents and path.resolve() not in seen:
+            out.append(inline(path.read_text(), (*seen, path.resolve())))
+        else:
+            out.append(line)
+    return "\n".join(out)
+
+
 def main() -> int:
     ap = argparse.ArgumentParser()
     ap.add_argument("deck")
     ap.add_argument("--corner", default="tt")
     ap.add_argument("--seed", type=int)
+    ap.add_argument("--out", help="run folder (default build/blocks/DECK_CORNER[_sSEED])")
     a = ap.parse_args()
-    limits = tomllib.loads((ROOT / "signoff/rx.limits.toml").read_text())
-    corners = {c["name"]: c for c in limits["corner"]}
-    if a.corner not in corners:
+    known = corners()
+    if a.corner not in known:
         print(f"unknown corner {a.corner}", file=sys.stderr)
         return 2
     deck = pathlib.Path(a.deck).resolve()
     name = f"{deck.stem}_{a.corner}" + (f"_s{a.seed}" if a.seed is not None else "")
-    run = ROOT / "build/blocks" / name
+    run = pathlib.Path(a.out).resolve() if a.out else ROOT / "build/blocks" / name
     run.mkdir(parents=True, exist_ok=True)
-    text = deck.read_text().replace("$ROOT", str(ROOT))
-    title, _, body = text.partition("\n")
+    title, _, body = deck.read_text().partition("\n")
+    body = inline(body)
+
     # include the leaf netlists that the deck instantiates (by subcircuit name on an X line)
-    scanned = body + "".join(pathlib.Path(f).read_text() for f in re.findall(r"^\.include\s+(\S+)", body, re.M | re.I)
-                             if pathlib.Path(f).is_file())
-    used = set(re.findall(r"^\s*x\S*\s.*?(\w+)\s*(?:\w+=\S+\s*)*$", scanned, re.M | re.I))
+    used = set(re.findall(r"^\s*x\S*\s.*?(\w+)\s*(?:\w+=\S+\s*)*$", body, re.M | re.I))
     cells = "".join(f".include {p}\n" for p in sorted((ROOT / "build/netlist").glob("*.spice"))
                     if p.stem in used)
-    (run / "run.sp").write_text(title + "\n" + header(corners[a.corner], a.seed) + cells + body)
+    (run / "run.sp").write_text(title + "\n" + header(known[a.corner], a.seed) + cells + body + "\n")
+
     # the kit's .spiceinit loads the OSDI models (PSP, r3_cmc), as signoff's runs do
     env = dict(os.environ, PDK="ihp-sg13g2", SPICE_USERINIT_DIR=str(MODELS.parent))
     r = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run, capture_output=True, text=True, env=env)

@@ -1,0 +1,19 @@
+"""Completes Magic's GDS of the gain stage. Magic writes rppd resistors without EXTBlock
+(111/0), so each rppd cell gets it over its own pSD, which encloses the resistor's poly by
+the 0.18 um that rule Rppd.d asks of EXTBlock."""
+
+import sys
+
+import klayout.db as db
+
+source, target = sys.argv[1:3]
+layout = db.Layout()
+layout.read(source)
+psd, extblock = layout.layer(14, 0), layout.layer(111, 0)
+resistors = [cell for cell in layout.each_cell() if cell.name.startswith("rppd")]
+if not resistors:
+    sys.exit(f"{source}: no rppd cell found")
+for cell in resistors:
+    cell.shapes(extblock).clear()
+    cell.shapes(extblock).insert(db.Region(cell.shapes(psd)).merged())
+layout.write(target)
