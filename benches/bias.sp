@@ -13,7 +13,7 @@ Eb_gp b_gp 0 xrx.xcore.xgs.gp 0 1
 Eb_vtune b_vtune 0 xrx.vtune 0 1
 Eb_vdd b_vdd 0 vdd 0 1
 xb_mt b_gp b_vtune b_outp b_outp sg13_lv_pmos w=12u l=0.3u ng=2 mm_ok=0
-xb_rb b_gp b_outp 0 rppd w=1e-6 l=7.3e-6 m=1 b=0 mm_ok=0
+xb_rb b_gp b_outp 0 rppd w=1e-6 l=7.6e-6 m=1 b=0 mm_ok=0
 xb_ml b_outp b_gp b_vdd b_vdd sg13_lv_pmos w=240u l=0.3u ng=24 mm_ok=0
 
 .control
@@ -29,10 +29,10 @@ let r_triode = 1 / g_tri
 let r_ai = 1 / (g_tri + g_rb)
 let triode_share = g_tri / (g_tri + g_rb)
 
-* M_L against the replica it is held to (12 x MREP)
+* M_L against the replica it is held to (6 x MREP)
 let i_ml = abs(@n.xb_ml.nsg13_lv_pmos[ids])
 let i_rep = abs(@n.xrx.xcore.xbias.xmrep.nsg13_lv_pmos[ids])
-let iml_ratio = i_ml / (12 * i_rep)
+let iml_ratio = i_ml / (6 * i_rep)
 let i_ml_ua = 1e6 * i_ml
 
 let vtune = v(xrx.vtune)

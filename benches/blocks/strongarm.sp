@@ -1,4 +1,4 @@
-strongarm block bench: decision time, +/-1 mV decisions, kickback, supply current, input offset
+strongarm block bench: decision time, +/-1 mV decisions, kickback, supply current
 * Bench elements outside the leaf: each input is driven from an ideal source through 1 kOhm with
 * 250 fF at the pin (the channel output and its sampler load); CM 0.6 V; 20 MHz clock 0/vdd, 100 ps
 * edges, high first (reset), falling at 25 ns + k*50 ns; cmp_en = 1.
@@ -6,12 +6,10 @@ strongarm block bench: decision time, +/-1 mV decisions, kickback, supply curren
 *   each decision, 45 ns before the next), 8 decisions: ok, t_decide_ns, kickback_mv, i_avg_ua.
 * Part B: one +1 mV decision, then cmp_en = 0 from 40 ns with the clock and the input running:
 *   i_idle_ua and idle_hold_ok (cmp holds its 1).
-* Part C: input offset by a 14-step binary search of a DC input; each trial clocks three decisions
-*   (25, 75, 125 ns) and reads the third, so the offset is the clocked steady state's (kickback
-*   residues included), not a first decision from a DC operating point.
-* Run with --seed N for one mismatch sample (offset_mv is then that sample's offset).
-* t_decide_ns and ok are figures of the nominal run: with --seed, ok = 0 only says that the
-* sample's |offset| exceeds the 1 mV test input, and t_decide_ns is then not a decision time.
+* The input offset and the isolation's time constant, at the channel's output common mode, are
+* the comparator bench's (benches/comparator.py).
+* With --seed N, ok = 0 only says that the sample's |offset| exceeds the 1 mV test input, and
+* t_decide_ns is then not a decision time.
 
 Vdd vdd 0 {vdd}
 Vclk clk 0 pulse({vdd} 0 25n 100p 100p 24.9n 50n)
@@ -48,14 +46,12 @@ let kick = 0
 let kickd = 0
 let edges = 0
 let edges_exp = 0
-let tau = 0
 let iavg = 0
 let iidle = 0
 let holdok = 1
-let offs = 0
 
 * ---- Part A: 8 decisions, +1 mV first ----
-save clk cmp inp inn srcp srcn vdd#branch xsa.gp xsa.gn
+save clk cmp inp inn srcp srcn vdd#branch
 tran 5p 400n
 let k = 1
 while k le 8
@@ -98,14 +94,6 @@ if vecmax(dk2) gt vecmax(dk)
 end
 let dkd = quiet * abs(v(inp) - v(inn) - v(srcp) + v(srcn))
 let const.kickd = 1e3 * vecmax(dkd)
-* isolation time constant with the pair's gate capacitance on (clk low, decided): the
-* differential gate voltage after the 2 mV input step at 30 ns
-let gd = v(xsa.gp) - v(xsa.gn)
-let w0 = (time ge 30e-9)
-let d0 = vecmax(gd * (time le 30e-9) * (time gt 29.9e-9)) + vecmin(gd * (time le 30e-9) * (time gt 29.9e-9))
-let target = d0 + 0.632 * (-1e-3 - d0)
-let hit = (time gt 30.05e-9) * (time lt 50e-9) * (gd lt target)
-let const.tau = (vecmin(time + (1 - hit)) - 30.05e-9) * 1e9
 meas tran iav avg i(vdd) from=50n to=400n
 let const.iavg = -1e6 * iav
 destroy tran1
@@ -121,31 +109,6 @@ end
 meas tran iid avg i(vdd) from=60n to=300n
 let const.iidle = -1e6 * iid
 destroy tran1
-alter @een[gain] = 0
-
-* ---- Part C: offset search, DC differential input x, third decision (125 ns) read ----
-alter @ep[gain] = 0
-alter @en[gain] = 0
-let lo = -10e-3
-let hi = 10e-3
-let n = 0
-while n lt 14
-  let x = (lo + hi) / 2
-  let xh = x / 2
-  let xhn = -x / 2
-  alter @vtp[dc] = $&xh
-  alter @vtn[dc] = $&xhn
-  tran 10p 145n
-  let cl = v(cmp)[length(time) - 1]
-  if cl gt 0.5 * vh
-    let hi = x
-  else
-    let lo = x
-  end
-  destroy tran1
-  let n = n + 1
-end
-let const.offs = 1e3 * (lo + hi) / 2
 setplot const
 let tdns = tdmax * 1e9
 echo "t_decide_ns = $&tdns"
@@ -154,10 +117,8 @@ echo "cmp_edges = $&edges"
 echo "cmp_edges_expected = $&edges_exp"
 echo "kickback_mv = $&kick"
 echo "kickback_diff_mv = $&kickd"
-echo "tau_iso_ns = $&tau"
 echo "i_avg_ua = $&iavg"
 echo "i_idle_ua = $&iidle"
 echo "idle_hold_ok = $&holdok"
-echo "offset_mv = $&offs"
 .endc
 .end
