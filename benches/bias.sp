@@ -29,10 +29,10 @@ let r_triode = 1 / g_tri
 let r_ai = 1 / (g_tri + g_rb)
 let triode_share = g_tri / (g_tri + g_rb)
 
-* M_L against the replica it is held to (6 x MREP)
+* M_L against the replica it is held to (3 x MREP)
 let i_ml = abs(@n.xb_ml.nsg13_lv_pmos[ids])
 let i_rep = abs(@n.xrx.xcore.xbias.xmrep.nsg13_lv_pmos[ids])
-let iml_ratio = i_ml / (6 * i_rep)
+let iml_ratio = i_ml / (3 * i_rep)
 let i_ml_ua = 1e6 * i_ml
 
 let vtune = v(xrx.vtune)

@@ -1,6 +1,6 @@
 * cal: the calibration loop on transistors (rows offset, cal_cycles, offset_pretrim, power).
 * The channel with sar_cal through d_cosim (Verilator): 20 MHz clock with rising edges at
-* 25 ns + k x 50 ns, rst_n low at start and released at 200 ns, 2 us, dark current only.
+* 25 ns + k x 50 ns, rst_n low at start and released at 200 ns, 1.4 us, dark current only.
 * Starts from the DC operating point.
 .param acsig=0 acvdd=0
 .option method=gear reltol=1e-4
@@ -13,7 +13,7 @@ xrx vdd 0 ibias pd outp outn clk cmp_en cmp c4 c3 c2 c1 c0 half rx_channel
 .control
 set num_threads=1
 save outp outn clk rst_n done vdd#branch
-tran 0.1n 2u
+tran 0.1n 1.4u
 set wr_singlescale
 set wr_vecnames
 let vdiff = v(outp) - v(outn)

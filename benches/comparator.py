@@ -141,6 +141,8 @@ Rsn srcn inn {{rsrc}}
 Cpinp inp 0 {{cload}}
 Cpinn inn 0 {{cload}}
 Xsa inp inn clk cmp_en cmp vdd 0 strongarm
+* the SR latch starts set rather than metastable from the operating point
+.ic v(xsa.q)=0 v(xsa.qb)={{vdd}}
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
@@ -148,7 +150,8 @@ set wr_singlescale
 set wr_vecnames
 save cmp vdd xsa.gp xsa.gn
 
-* binary search; each trial decides at 25 and 75 ns and is read at 98 ns
+* binary search; each trial decides at 25 and 75 ns and is read at 98 ns. A transient that
+* stops short ('timestep too small') is run again with a finer step.
 let lo = -{SEARCH_SPAN:g}
 let hi = {SEARCH_SPAN:g}
 let n = 0
@@ -158,8 +161,15 @@ while n lt {SEARCH_STEPS}
   reset
   tran 200p 98n
   let last = length(time) - 1
+  if time[last] lt 97.9e-9
+    destroy
+    reset
+    tran 20p 98n
+    let last = length(time) - 1
+  end
   let d = v(cmp)[last] gt 0.5 * v(vdd)[last]
-  echo "trial $&x $&d"
+  let tend = time[last]
+  echo "trial $&x $&d $&tend"
   if d
     let hi = x
   else
@@ -201,12 +211,17 @@ def main() -> int:
         raise BenchError(f"channel operating point out of range: vcm {vcm:g} V, |Zout| {rsrc:g} ohm")
 
     log = run_ngspice(comparator_deck(header, netlist, vcm, rsrc), "comparator", run)
-    trials = [(float(x), int(float(d))) for x, d in re.findall(r"^trial (\S+) (\S+)", log, re.M)]
-    if len(trials) != SEARCH_STEPS:
-        raise BenchError(f"{len(trials)} trials of {SEARCH_STEPS}")
+    found = re.findall(r"^trial (\S+) (\S+) (\S+)", log, re.M)
+    if len(found) != SEARCH_STEPS:
+        raise BenchError(f"{len(found)} trials of {SEARCH_STEPS}")
+    if any(float(end) < 97.9e-9 for _, _, end in found):
+        raise BenchError("a trial's transient stopped short")
+    trials = [(float(x), int(float(d))) for x, d, _ in found]
     offset = trip_point(trials)
     ts, ys = m.read_wrdata(run / "tau_step.dat")
     th, yh = m.read_wrdata(run / "tau_hold.dat")
+    if min(ts[-1], th[-1]) < 99.9e-9:
+        raise BenchError("an isolation transient stopped short")
     tau = step_tau(ts, ys["gd"], th, yh["gd"], TAU_T0, TAU_STEP)
 
     print(f"offset_mv = {1e3 * offset:.6g}")

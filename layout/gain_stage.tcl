@@ -2,21 +2,27 @@
 # build/layout/gain_stage_magic.gds, which layout/finish.py completes.
 
 # sizes as in xschem/gain_stage.sch: total width and length in um, fingers
-set in_pair {w 20 l 0.25 ng 4}
-set load    {w 50 l 0.13 ng 10}
-set bleed   {w 40 l 0.5 ng 8}
-set triode  {w 4 l 0.5 ng 1}
+set in_pair {w 10 l 0.25 ng 2}
+set load    {w 240 l 0.3 ng 24}
+set bleed   {w 24 l 0.5 ng 6}
+set triode  {w 12 l 0.3 ng 2}
 set triodes 6
-set rb      {w 1 l 7.85}
+set rb      {w 1 l 7.6}
 set rs      {w 0.5 l 100}
-set cg      {w 14 l 14}
+set cg      {w 8 l 8}
 
-# drawing choices
-set rs_segments 4                        ;# RS as equal segments in series, interleaved
-set cover {in_pair 40 bleed 30 load 30}  ;# % of each finger contacted: short drain and source metal
-set triode_cover 30
-set bar_gap 1.2                          ;# between the gate bars of ML_N and ML_P
-set cap_gap 6.5                          ;# between the gate capacitors' bottom plates
+# drawing choices: % of each finger contacted, via cuts on each strip and track, drain
+# strip width; the input pair's strips carry 0.3 mA, so they are wide and doubly cut
+set rows {
+    in_pair {cover 40 cuts 2 strip 0.5}
+    bleed   {cover 20 cuts 1 strip 0.26}
+    load    {cover 20 cuts 1 strip 0.26}
+    triode  {cover 20 cuts 1 strip 0.26}
+}
+set rs_segments 4      ;# RS as equal segments in series, interleaved
+set bar_gap 1.2        ;# between the gate bars of ML_N and ML_P
+set well_gap 1.8       ;# NW.b1: triode wells (outputs) to the load well (vdd)
+set cap_x 8.5          ;# gate capacitor centres, their drops clear of the triode drains
 
 set out [file normalize [file join [file dirname [info script]] .. build layout]]
 file mkdir $out
@@ -40,11 +46,15 @@ proc label_at {text layer x y} {
     label $text c $layer
 }
 
-# a via cut alone, on wires that already enclose it
+# via cuts alone, on wires that already enclose them; several stand in a column
 proc cut {n x y} {
     set half [expr {$n == 5 ? 0.31 : 0.1}]
     rect [lindex {- via1 via2 via3 via4 via5} $n] [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
+proc cuts {n x y count} {
+    for {set i 0} {$i < $count} {incr i} {cut $n $x [expr {$y + ($i - ($count - 1) / 2.0) * 0.41}]}
+}
+proc track_half {count} {expr {0.145 + ($count - 1) * 0.205}}
 
 # a via from metal n to metal n+1 with a pad on each, each pad at its minimum area
 proc via {n x y} {
@@ -106,12 +116,14 @@ proc mos {inst kind wf l nf topc botc cover x y} {
     return [dict create strips $strips gates $gates left $x0 right [expr {$x0 + [core_width $l $nf]}]]
 }
 
-# metal 1 from a strip's contacts out to a track, and the via there
-proc strip_to {x y contacts track} {
-    set edge [expr {$track > $y ? $y + $contacts - 0.01 : $y - $contacts + 0.01}]
-    set end [expr {$track > $y ? $track + 0.15 : $track - 0.15}]
-    rect m1 [expr {$x - 0.13}] $edge [expr {$x + 0.13}] $end
-    cut 1 $x $track
+# metal 1 from a strip's contacts out to a track, and the cuts there; a wide strip
+# covers its contacts too
+proc strip_to {x y contacts track width count} {
+    set up [expr {$track > $y ? 1 : -1}]
+    set from [expr {$width > 0.26 ? $y - $up * $contacts : $y + $up * ($contacts - 0.01)}]
+    set to [expr {$track + $up * ([track_half $count] + 0.005)}]
+    rect m1 [expr {$x - $width / 2.0}] $from [expr {$x + $width / 2.0}] $to
+    cuts 1 $x $track $count
 }
 
 # gate contact pad grown to its minimum area; side 1 above the diffusion, -1 below
@@ -151,46 +163,49 @@ proc finger_owner {strips i} {
 }
 
 # One common-centroid row at (x, y): a pair sharing its source, a dummy at each end.
-# Tracks: A above the contacts, S through them, B below. Gates: split (A contacted
-# above, B below), stacked (both above, B on the higher bar) or common (below).
-proc pair_row {name kind size x y gates} {
+# Tracks: A above the contacts, S through them, B below. Gates on one side (1 above,
+# -1 below): split (A there, B opposite), stacked (both, B on the outer bar) or common.
+proc pair_row {name kind size x y gates side} {
     global bar_gap
-    set cover [dict get $::cover $name]
+    dict with ::rows $name {}
     set ng [dict get $size ng]
     set l [dict get $size l]
     set wf [expr {[dict get $size w] / double($ng)}]
     set nets [centroid_strips $ng]
     set nf [expr {2 * $ng}]
-    set topc [expr {$gates ne "common"}]
-    set botc [expr {$gates ne "stacked"}]
+    set topc [expr {$gates eq "split" || $side > 0}]
+    set botc [expr {$gates eq "split" || $side < 0}]
     set row [mos $name $kind $wf $l $nf $topc $botc $cover $x $y]
     set contacts [contact_half $wf $cover]
-    set track(A) [expr {$y + $contacts + 0.4}]
+    set half [track_half $cuts]
+    set track(A) [expr {$y + $contacts + 0.26 + $half}]
     set track(S) $y
-    set track(B) [expr {$y - $contacts - 0.4}]
-    if {$track(A) + 0.15 > $y + $wf / 2.0 - 0.07} {error "$name: no room for tracks beside $cover % contacts"}
+    set track(B) [expr {$y - $contacts - 0.26 - $half}]
+    if {$track(A) + $half > $y + $wf / 2.0 - 0.07} {error "$name: no room for tracks beside $cover % contacts"}
 
     foreach sx [dict get $row strips] net $nets {
-        if {$net eq "S"} {cut 1 $sx $y} else {strip_to $sx $y $contacts $track($net)}
+        if {$net eq "S"} {cuts 1 $sx $y $cuts} else {strip_to $sx $y $contacts $track($net) $strip $cuts}
     }
 
     # dummies, every terminal on the source
     set dwidth [core_width $l 1]
     set gap 0.3
     set pad [expr {$topc ? 1 : -1}]
-    foreach side {-1 1} end {left right} {
-        set dx [expr {[dict get $row $end] + $side * ($gap + $dwidth / 2.0)}]
+    foreach end {left right} out {-1 1} {
+        set dx [expr {[dict get $row $end] + $out * ($gap + $dwidth / 2.0)}]
         set dummy [mos ${name}_dummy_$end $kind $wf $l 1 $topc $botc $cover $dx $y]
-        set outer [lindex [dict get $dummy strips] [expr {$side < 0 ? 0 : 1}]]
+        set outer [lindex [dict get $dummy strips] [expr {$out < 0 ? 0 : 1}]]
         set gx [lindex [dict get $dummy gates] 0]
         set y_pad [expr {$y + $pad * ($wf / 2.0 + 0.22)}]
-        rect m1 [expr {$gx - $side * 0.13}] [expr {$y_pad - 0.08}] [expr {$outer + $side * 0.13}] [expr {$y_pad + 0.08}]
+        rect m1 [expr {$gx - $out * 0.13}] [expr {$y_pad - 0.08}] [expr {$outer + $out * 0.13}] [expr {$y_pad + 0.08}]
         rect m1 [expr {$outer - 0.13}] [expr {$y + $pad * ($contacts - 0.01)}] [expr {$outer + 0.13}] [expr {$y_pad + $pad * 0.08}]
         if {$topc && $botc} {gate_pad $gx $y $wf -1}
-        foreach sx [dict get $dummy strips] {cut 1 $sx $y}
+        foreach sx [dict get $dummy strips] {cuts 1 $sx $y $cuts}
     }
     dict set row nets $nets
     dict set row tracks [array get track]
+    dict set row half $half
+    dict set row cuts $cuts
 
     # gate pads and bars
     set ax {}
@@ -198,28 +213,50 @@ proc pair_row {name kind size x y gates} {
     for {set i 0} {$i < $nf} {incr i} {
         lappend [expr {[finger_owner $nets $i] eq "A" ? "ax" : "bx"}] [lindex [dict get $row gates] $i]
     }
-    set top [expr {$y + $wf / 2.0}]
-    set bottom [expr {$y - $wf / 2.0}]
+    set edge [expr {$y + $side * ($wf / 2.0 + 0.29)}]
     switch $gates {
         split {
-            foreach gx $ax {gate_via $gx $y $wf 1; gate_pad $gx $y $wf -1}
-            foreach gx $bx {gate_via $gx $y $wf -1; gate_pad $gx $y $wf 1}
-            dict set row bar_a [list [expr {$top + 0.29}] [lindex $ax 0] [lindex $ax end]]
-            dict set row bar_b [list [expr {$bottom - 0.29}] [lindex $bx 0] [lindex $bx end]]
+            foreach gx $ax {gate_via $gx $y $wf $side; gate_pad $gx $y $wf [expr {-$side}]}
+            foreach gx $bx {gate_via $gx $y $wf [expr {-$side}]; gate_pad $gx $y $wf $side}
+            dict set row bar_a [list $edge [lindex $ax 0] [lindex $ax end]]
+            dict set row bar_b [list [expr {$y - $side * ($wf / 2.0 + 0.29)}] [lindex $bx 0] [lindex $bx end]]
         }
         stacked {
-            foreach gx $ax {gate_via $gx $y $wf 1}
-            foreach gx $bx {gate_via $gx $y $wf 1 $bar_gap}
-            dict set row bar_a [list [expr {$top + 0.29}] [lindex $ax 0] [lindex $ax end]]
-            dict set row bar_b [list [expr {$top + 0.29 + $bar_gap}] [lindex $bx 0] [lindex $bx end]]
+            foreach gx $ax {gate_via $gx $y $wf $side}
+            foreach gx $bx {gate_via $gx $y $wf $side $bar_gap}
+            dict set row bar_a [list $edge [lindex $ax 0] [lindex $ax end]]
+            dict set row bar_b [list [expr {$edge + $side * $bar_gap}] [lindex $bx 0] [lindex $bx end]]
         }
         common {
             set all [lsort -real [concat $ax $bx]]
-            foreach gx $all {gate_via $gx $y $wf -1}
-            dict set row bar_a [list [expr {$bottom - 0.29}] [lindex $all 0] [lindex $all end]]
+            foreach gx $all {gate_via $gx $y $wf $side}
+            dict set row bar_a [list $edge [lindex $all 0] [lindex $all end]]
         }
     }
     return $row
+}
+
+# half the width of a pair row with its dummies
+proc row_half {size} {
+    set l [dict get $size l]
+    expr {([core_width $l [expr {2 * [dict get $size ng]}]] + 2 * (0.3 + [core_width $l 1])) / 2.0}
+}
+
+# a row's drain tracks on to the output trunks at -/+ x_trunk, its source track across
+# to x_source on both sides
+proc row_tracks {row x_trunk x_source} {
+    set strips [dict get $row strips]
+    set nets [dict get $row nets]
+    set half [dict get $row half]
+    set count [dict get $row cuts]
+    foreach net {A B} side {-1 1} {
+        set xs [list [expr {$side * $x_trunk}]]
+        foreach i [lsearch -all $nets $net] {lappend xs [lindex $strips $i]}
+        set ty [dict get $row tracks $net]
+        hline m2 [expr {[tcl::mathfunc::min {*}$xs] - 0.15}] [expr {[tcl::mathfunc::max {*}$xs] + 0.15}] $ty $half
+        cuts 2 [expr {$side * $x_trunk}] $ty $count
+    }
+    hline m2 [expr {-$x_source - 0.15}] [expr {$x_source + 0.15}] [dict get $row tracks S] $half
 }
 
 proc bar {spec {reach ""}} {
@@ -246,11 +283,35 @@ proc tap {kind x1 y1 x2 y2} {
     }
 }
 
-proc ring {kind x1 y1 x2 y2} {
-    tap $kind $x1 $y1 [expr {$x1 + 0.3}] $y2
-    tap $kind [expr {$x2 - 0.3}] $y1 $x2 $y2
-    tap $kind $x1 $y1 $x2 [expr {$y1 + 0.3}]
-    tap $kind $x1 [expr {$y2 - 0.3}] $x2 $y2
+# One triode branch in its own well, its tap on the outer side: sources and tap on the
+# output track through the contacts, the drain up to a gate bar in metal 3, the gates
+# down to the vtune bar. Returns the drain's x.
+proc triode {name side inner y bar_y} {
+    global triode
+    dict with ::rows triode {}
+    set l [dict get $triode l]
+    set ng [dict get $triode ng]
+    set wf [expr {[dict get $triode w] / double($ng)}]
+    set core [core_width $l $ng]
+    set dev [mos $name sg13_lv_pmos $wf $l $ng 0 1 $cover [expr {$side * ($inner + 0.31 + $core / 2.0)}] $y]
+    set tap_x [expr {$side * ($inner + 0.31 + $core + 0.45)}]
+    tap ns [expr {$tap_x - 0.15}] [expr {$y - 0.4}] [expr {$tap_x + 0.15}] [expr {$y + 0.4}]
+    cut 1 $tap_x $y
+    rect nwell [expr {$side * $inner}] [expr {$y - $wf / 2.0 - 0.31}] [expr {$tap_x + $side * 0.39}] [expr {$y + $wf / 2.0 + 0.31}]
+    foreach sx [dict get $dev strips] j [lsearch -all [dict get $dev strips] *] {
+        if {$j % 2 == 0} {
+            cut 1 $sx $y
+        } else {
+            set drain $sx
+            set y_via [expr {$y + 0.6}]
+            vline m1 $sx $y $y_via 0.13
+            stack 1 3 $sx $y_via
+            vline m3 $sx $y_via [expr {$bar_y + 0.15}]
+            cut 2 $sx $bar_y
+        }
+    }
+    foreach gx [dict get $dev gates] {gate_via $gx $y $wf -1}
+    return $drain
 }
 
 # rppd lying along x (orient 90), heads at x -/+ (l/2 + 0.24) with metal 1 and 2
@@ -258,7 +319,7 @@ proc rppd {inst size x y} {
     set def [generate rppd [list w [dict get $size w] l [dict get $size l] bar 0 guard 0 doports 0]]
     place $def $inst $x $y 90
     foreach side {-1 1} {
-        set hx [expr {$side * [rppd_head $size]}]
+        set hx [expr {$x + $side * [rppd_head $size]}]
         rect m2 [expr {$hx - 0.2}] [expr {$y - 0.2}] [expr {$hx + 0.2}] [expr {$y + 0.2}]
     }
 }
@@ -276,184 +337,119 @@ proc busy {taken t lo hi} {
     return 0
 }
 
-# ---- floorplan ----
+# ---- floorplan, bottom up: RS array, input pair, triode branches with the RB pair
+# between them, gate bars, then loads and bleeds in one well with the gate capacitors
+# over the loads; vss rail below, vdd rail above ----
 set in_wf [expr {[dict get $in_pair w] / double([dict get $in_pair ng])}]
 set load_wf [expr {[dict get $load w] / double([dict get $load ng])}]
 set bleed_wf [expr {[dict get $bleed w] / double([dict get $bleed ng])}]
 set tri_wf [expr {[dict get $triode w] / double([dict get $triode ng])}]
 
-set half_core 0
-foreach size [list $in_pair $load $bleed] {
-    set l [dict get $size l]
-    set width [expr {[core_width $l [expr {2 * [dict get $size ng]}]] + 2 * (0.3 + [core_width $l 1])}]
-    set half_core [expr {max($half_core, $width / 2.0)}]
-}
-set x_trunk [expr {$half_core + 0.6}]
-set x_ring [expr {$x_trunk + 0.8}]
+set x_ring [expr {max([row_half $load], [row_half $bleed]) + 0.6}]
 set well_half [expr {$x_ring + 0.15 + 0.24}]
+set rb_head [rppd_head $rb]
+set x_trunk [expr {$rb_head + 0.8}]
+set x_ptap [expr {[row_half $in_pair] + 0.75}]
+set tri_core [core_width [dict get $triode l] [dict get $triode ng]]
+set tri_pitch [expr {0.31 + $tri_core + 0.45 + 0.39 + 0.7}]
+set tri_inner [expr {$x_trunk + 0.8}]
+set tri_outer [expr {$tri_inner + $triodes * $tri_pitch - 0.7}]
 
-# bottom up: RS array, input pair, bleeds and loads in one well, RB pair, gate capacitors
 set rs_seg [dict create w [dict get $rs w] l [expr {[dict get $rs l] / double($rs_segments)}]]
 set rs_pitch [rppd_pitch $rs_seg]
 set rs_slots [expr {2 * $rs_segments + 2}]
 set y_rs0 0.0
-set y_in [expr {$y_rs0 + ($rs_slots - 1) * $rs_pitch + 1.6 + 0.44 + $in_wf / 2.0}]
-set nwell_bottom [expr {$y_in + $in_wf / 2.0 + 0.44 + 0.8}]
-set y_bleed [expr {$nwell_bottom + 0.24 + 0.3 + 0.6 + 0.44 + $bleed_wf / 2.0}]
-set y_load [expr {$y_bleed + $bleed_wf / 2.0 + 1.2 + $load_wf / 2.0}]
-set y_gn [expr {$y_load + $load_wf / 2.0 + 0.29}]
-set y_gp [expr {$y_gn + $bar_gap}]
-set ring_top [expr {$y_gp + 0.8}]
-set nwell_top [expr {$ring_top + 0.3 + 0.24}]
+set y_in [expr {$y_rs0 + ($rs_slots - 1) * $rs_pitch + 2.04 + $in_wf / 2.0}]
+set y_vtune [expr {$y_in + $in_wf / 2.0 + 1.0}]
+set y_tri [expr {$y_vtune + 0.29 + $tri_wf / 2.0}]
+set y_load [expr {$y_tri + $tri_wf / 2.0 + 0.31 + $well_gap + 0.31 + $load_wf / 2.0}]
+set y_bleed [expr {$y_load + $load_wf / 2.0 + 1.2 + $bleed_wf / 2.0}]
+set y_vdd [expr {$y_bleed + $bleed_wf / 2.0 + 0.29 + 0.65}]
+set nwell_bottom [expr {$y_load - $load_wf / 2.0 - 0.31}]
+set nwell_top [expr {$y_vdd + 0.15 + 0.24}]
 
-# ---- input pair: MIN_P drains outn (A), MIN_N drains outp (B) ----
-set row_in [pair_row in_pair sg13_lv_nmos $in_pair 0 $y_in split]
-# ---- bleeds ----
-set row_bleed [pair_row bleed sg13_lv_pmos $bleed 0 $y_bleed common]
-# ---- loads: ML_N gate gn (A), ML_P gate gp (B) ----
-set row_load [pair_row load sg13_lv_pmos $load 0 $y_load stacked]
-
-# tracks: A to the left trunk, B to the right one, S to the tap stripes
-foreach row [list $row_in $row_bleed $row_load] {
-    set strips [dict get $row strips]
-    set nets [dict get $row nets]
-    set a_last [lindex $strips [lindex [lsearch -all $nets A] end]]
-    set b_first [lindex $strips [lindex [lsearch -all $nets B] 0]]
-    set tracks [dict get $row tracks]
-    set ty [dict get $tracks A]
-    hline m2 [expr {-$x_trunk - 0.15}] [expr {$a_last + 0.15}] $ty 0.14
-    cut 2 [expr {-$x_trunk}] $ty
-    set ty [dict get $tracks B]
-    hline m2 [expr {$b_first - 0.15}] [expr {$x_trunk + 0.15}] $ty 0.14
-    cut 2 $x_trunk $ty
-    set ty [dict get $tracks S]
-    hline m2 [expr {-$x_ring - 0.15}] [expr {$x_ring + 0.15}] $ty 0.14
-    cut 1 [expr {-$x_ring}] $ty
-    cut 1 $x_ring $ty
-}
-
-# input pair: substrate stripes beside the row, strapped out to the outer ring
+# ---- input pair: MIN_P drains outn (A), MIN_N drains outp (B); substrate stripes beside ----
+set row_in [pair_row in_pair sg13_lv_nmos $in_pair 0 $y_in split 1]
 foreach side {-1 1} {
-    tap ps [expr {$side * $x_ring - 0.15}] [expr {$y_in - $in_wf / 2.0 - 0.6}] \
-        [expr {$side * $x_ring + 0.15}] [expr {$y_in + $in_wf / 2.0 + 0.6}]
+    tap ps [expr {$side * $x_ptap - 0.15}] [expr {$y_in - $in_wf / 2.0 - 0.6}] \
+        [expr {$side * $x_ptap + 0.15}] [expr {$y_in + $in_wf / 2.0 + 0.6}]
+    cuts 1 [expr {$side * $x_ptap}] $y_in 2
 }
 bar [dict get $row_in bar_a]
 bar [dict get $row_in bar_b]
 label_at inp m2 [lindex [dict get $row_in bar_a] 1] [lindex [dict get $row_in bar_a] 0]
 label_at inn m2 [lindex [dict get $row_in bar_b] 1] [lindex [dict get $row_in bar_b] 0]
 
-# ---- the well of bleeds and loads, its tap ring on vdd ----
+# ---- loads (ML_N gate gn on A, ML_P gate gp on B, bars below) and bleeds (bar above) ----
+set row_load [pair_row load sg13_lv_pmos $load 0 $y_load stacked -1]
+set row_bleed [pair_row bleed sg13_lv_pmos $bleed 0 $y_bleed common 1]
 rect nwell [expr {-$well_half}] $nwell_bottom $well_half $nwell_top
-ring ns [expr {-$x_ring - 0.15}] [expr {$nwell_bottom + 0.24}] [expr {$x_ring + 0.15}] [expr {$nwell_top - 0.24}]
-label_at vdd m1 0 [expr {$nwell_bottom + 0.39}]
+foreach side {-1 1} {
+    set x [expr {$side * $x_ring}]
+    tap ns [expr {$x - 0.15}] [expr {$y_load - $load_wf / 2.0}] [expr {$x + 0.15}] [expr {$y_vdd + 0.15}]
+}
+tap ns [expr {-$x_ring - 0.15}] [expr {$y_vdd - 0.15}] [expr {$x_ring + 0.15}] [expr {$y_vdd + 0.15}]
 bar [dict get $row_bleed bar_a]
 label_at vb_bleed m2 [lindex [dict get $row_bleed bar_a] 1] [lindex [dict get $row_bleed bar_a] 0]
 
 # ---- triode branches: one well each, tied to its source (the output) ----
-# The gate bar of the loads runs on as the drain track; the source track and the
-# well tap sit below the contacts, away from it.
-set tri_l [dict get $triode l]
-set tri_nf [dict get $triode ng]
-set tri_core [core_width $tri_l $tri_nf]
-set tri_contacts [contact_half $tri_wf $triode_cover]
-set tri_pitch [expr {0.31 + $tri_core + 0.3 + 0.3 + 0.24 + 0.7}]
-set tri_inner [expr {$well_half + 1.8}]
-set tri_outer [expr {$tri_inner + $triodes * $tri_pitch - 0.7}]
-set vtune_ends {}
-foreach side {-1 1} bar_y [list $y_gn $y_gp] branch {N P} {
-    set yt [expr {$bar_y - $tri_wf / 2.0 + 0.45}]
-    set y_out [expr {max($yt - $tri_contacts - 0.4, $yt - $tri_wf / 2.0 + 0.3)}]
-    if {$bar_y - $y_out < 0.55} {error "triode fingers too short for two tracks"}
-    set d_far 0
+set drains {N {} P {}}
+foreach side {-1 1} branch {N P} spec [list [dict get $row_load bar_a] [dict get $row_load bar_b]] {
     for {set i 0} {$i < $triodes} {incr i} {
-        set inner [expr {$tri_inner + $i * $tri_pitch}]
-        set dev [mos MT_$branch$i sg13_lv_pmos $tri_wf $tri_l $tri_nf 0 1 $triode_cover \
-            [expr {$side * ($inner + 0.31 + $tri_core / 2.0)}] $yt]
-        set tap_x [expr {$side * ($inner + 0.31 + $tri_core + 0.45)}]
-        tap ns [expr {$tap_x - 0.15}] [expr {$y_out - 0.4}] [expr {$tap_x + 0.15}] [expr {$y_out + 0.4}]
-        cut 1 $tap_x $y_out
-        rect nwell [expr {$side * $inner}] [expr {min($yt - $tri_wf / 2.0 - 0.31, $y_out - 0.64)}] \
-            [expr {$tap_x + $side * 0.39}] [expr {$yt + $tri_wf / 2.0 + 0.31}]
-        # strips counted from the tap: source, drain, source ...
-        set strips [dict get $dev strips]
-        if {$side > 0} {set strips [lreverse $strips]}
-        foreach sx $strips j [lsearch -all $strips *] {
-            if {$j % 2 == 0} {
-                strip_to $sx $yt $tri_contacts $y_out
-            } else {
-                strip_to $sx $yt $tri_contacts $bar_y
-                if {$side * $sx > $side * $d_far} {set d_far $sx}
-            }
-        }
-        foreach gx [dict get $dev gates] {gate_via $gx $yt $tri_wf -1 0.5}
+        dict lappend drains $branch [triode MT_$branch$i $side [expr {$tri_inner + $i * $tri_pitch}] $y_tri [lindex $spec 0]]
     }
-    set spec [dict get $row_load [expr {$side < 0 ? "bar_a" : "bar_b"}]]
-    bar $spec $d_far
-    label_at [expr {$side < 0 ? "gn" : "gp"}] m2 [lindex $spec [expr {$side < 0 ? 1 : 2}]] $bar_y
-    # sources and taps to the trunk in metal 3
-    set join_x [expr {$side * ($tri_inner - 0.6)}]
-    hline m2 [expr {$side * ($tri_outer - 0.24)}] [expr {$join_x - $side * 0.15}] $y_out 0.14
-    cut 2 $join_x $y_out
-    hline m3 [expr {$join_x + $side * 0.15}] [expr {$side * ($x_trunk - 0.15)}] $y_out
-    # vtune bar under the triodes, on to the other side in metal 4
-    set y_vt [expr {$yt - $tri_wf / 2.0 - 0.79}]
-    hline m2 [expr {$side * ($tri_outer - 0.5)}] $join_x $y_vt
-    stack 2 4 $join_x $y_vt
-    lappend vtune_ends [list $join_x $y_vt]
+    hline m2 [expr {$side * ($x_trunk - 0.15)}] [expr {$side * ($tri_outer - 0.24)}] $y_tri [track_half 1]
+    cut 2 [expr {$side * $x_trunk}] $y_tri
+    set far [lindex [dict get $drains $branch] end]
+    bar $spec $far
+    label_at [expr {$side < 0 ? "gn" : "gp"}] m2 $far [lindex $spec 0]
 }
-# across in the gap between bleeds and loads, clear of the output tracks
-set y_cross [expr {$y_load - $load_wf / 2.0 - 0.6}]
-foreach end $vtune_ends {vline m4 [lindex $end 0] [expr {$y_cross - 0.15}] [expr {[lindex $end 1] + 0.15}]}
-hline m4 [expr {[lindex $vtune_ends 0 0] - 0.15}] [expr {[lindex $vtune_ends 1 0] + 0.15}] $y_cross
-label_at vtune m2 [expr {[lindex $vtune_ends 0 0] - 0.6}] [lindex $vtune_ends 0 1]
+hline m2 [expr {-$tri_outer + 0.5}] [expr {$tri_outer - 0.5}] $y_vtune
+label_at vtune m2 [expr {-$tri_outer + 0.6}] $y_vtune
 
-# ---- RB pair over the well, lying along x: RB_N from outn (left) to gn (right),
+# ---- RB pair between the branches, lying along x: RB_N from outn (left) to gn (right),
 # RB_P from gp (left) to outp (right), a dummy below and above ----
-set rb_head [rppd_head $rb]
 set rb_pitch [rppd_pitch $rb]
-set rb_y0 [expr {$nwell_top + 0.6 + [rppd_reach $rb]}]
+set y_rb0 [expr {$y_tri - 1.5 * $rb_pitch + 0.3}]
 foreach slot {0 1 2 3} name {RB_dummy_bottom RB_N RB_P RB_dummy_top} {
-    rppd $name $rb 0 [expr {$rb_y0 + $slot * $rb_pitch}]
+    rppd $name $rb 0 [expr {$y_rb0 + $slot * $rb_pitch}]
 }
-set y_rbn [expr {$rb_y0 + $rb_pitch}]
-set y_rbp [expr {$rb_y0 + 2 * $rb_pitch}]
-foreach {x y target} [list $rb_head $y_rbn $y_gn [expr {-$rb_head}] $y_rbp $y_gp] {
+set y_rbn [expr {$y_rb0 + $rb_pitch}]
+set y_rbp [expr {$y_rb0 + 2 * $rb_pitch}]
+foreach side {-1 1} y [list $y_rbn $y_rbp] {
+    hline m2 [expr {$side * $rb_head}] [expr {$side * ($x_trunk + 0.15)}] $y
+    cut 2 [expr {$side * $x_trunk}] $y
+}
+foreach x [list $rb_head [expr {-$rb_head}]] y [list $y_rbn $y_rbp] spec [list [dict get $row_load bar_a] [dict get $row_load bar_b]] {
     via 2 $x $y
-    vline m3 $x $y [expr {$target - 0.15}]
-    cut 2 $x $target
+    vline m3 $x $y [expr {[lindex $spec 0] + 0.15}]
+    cut 2 $x [lindex $spec 0]
 }
-hline m2 [expr {-$rb_head}] [expr {-$x_trunk - 0.15}] $y_rbn
-cut 2 [expr {-$x_trunk}] $y_rbn
-hline m2 $rb_head [expr {$x_trunk + 0.15}] $y_rbp
-cut 2 $x_trunk $y_rbp
-# dummies: heads joined along the body, to vss by metal 4 at the centre
+# dummies: heads joined along the body, down to the input pair's source track in metal 4
 foreach slot {0 3} {
-    set y [expr {$rb_y0 + $slot * $rb_pitch}]
+    set y [expr {$y_rb0 + $slot * $rb_pitch}]
     hline m1 [expr {-$rb_head}] $rb_head $y 0.13
     stack 1 4 0 $y
 }
-set rb_top [expr {$rb_y0 + 3 * $rb_pitch + [rppd_reach $rb]}]
+vline m4 0 [expr {$y_in - 0.19}] [expr {$y_rb0 + 3 * $rb_pitch + 0.19}]
+stack 2 4 0 $y_in
 
-# ---- gate capacitors side by side over the RB pair, top plates to the load gates ----
+# ---- gate capacitors over the loads, top plates dropped onto the gate bars, bottom
+# plates onto the loads' source track ----
 set cg_def [generate cap_cmim [list w [dict get $cg w] l [dict get $cg l] doports 0]]
 set probe [place $cg_def probe 0 0]
 set plate [expr {[lindex $probe 2] - [lindex $probe 0]}]
 delete
 set top_plate [expr {[dict get $cg l] / 2.0 - 0.2}]
-set cap_bottom [expr {$y_gp + 0.31 + 0.6}]
-set cap_y [expr {$cap_bottom + $plate / 2.0}]
-set x_land [expr {$cap_gap / 2.0 + ($plate - 2 * $top_plate) / 2.0 + 0.82}]
-foreach side {-1 1} name {CG_N CG_P} bar_y [list $y_gn $y_gp] {
-    place $cg_def $name [expr {$side * ($cap_gap + $plate) / 2.0}] $cap_y
-    set x [expr {$side * $x_land}]
-    stack 2 6 $x $bar_y
-    rect m6 [expr {$x - 0.82}] [expr {$bar_y - 0.82}] [expr {$x + 0.82}] [expr {$cap_y - $top_plate + 1.0}]
-    # bottom plate down to the tap ring
-    set vx [expr {$side * ($x_ring - 1.6)}]
-    rect m5 [expr {$vx - 0.31}] $ring_top [expr {$vx + 0.31}] [expr {$cap_bottom + 0.5}]
-    stack 1 5 $vx [expr {$ring_top + 0.15}]
+set y_cap [expr {[lindex [dict get $row_load bar_a] 0] + 1.0 + $plate / 2.0}]
+foreach side {-1 1} name {CG_N CG_P} spec [list [dict get $row_load bar_a] [dict get $row_load bar_b]] {
+    set x [expr {$side * $cap_x}]
+    set y_drop [lindex $spec 0]
+    place $cg_def $name $x $y_cap
+    stack 2 6 $x $y_drop
+    rect m6 [expr {$x - 0.82}] [expr {$y_drop - 0.82}] [expr {$x + 0.82}] [expr {$y_cap - $top_plate + 1.0}]
+    stack 2 5 $x $y_load
 }
-set cap_top [expr {$cap_y + $plate / 2.0}]
 
 # ---- RS: equal segments in series, interleaved ABBA, a dummy at each end ----
 set rs_head [rppd_head $rs_seg]
@@ -477,7 +473,7 @@ foreach kind {A B} side {-1 1} port {outn outp} {
     set hx [expr {$side * $rs_head}]
     set y_first [expr {$y_rs0 + [lindex $slots 0] * $rs_pitch}]
     via 2 $hx $y_first
-    hline m3 $hx [expr {$side * ($x_trunk - 0.15)}] $y_first
+    hline m3 $hx [expr {$side * $x_trunk}] $y_first
     dict set rs_out $port $y_first
     set y_last [expr {$y_rs0 + [lindex $slots end] * $rs_pitch}]
     stack 2 4 $hx $y_last
@@ -513,25 +509,50 @@ foreach end $vcm_ends {
 hline m4 [expr {-$rs_head - 0.15}] [expr {$rs_head + 0.15}] $y_vcm
 label_at vcm m4 0 $y_vcm
 
-# ---- output trunks in metal 3 ----
-foreach side {-1 1} name {outn outp} y_top [list $y_rbn $y_rbp] {
-    vline m3 [expr {$side * $x_trunk}] [expr {[dict get $rs_out $name] - 0.15}] [expr {$y_top + 0.15}]
-    label_at $name m3 [expr {$side * $x_trunk}] $y_in
+# ---- drain tracks, output trunks in metal 3 ----
+set x_out [expr {max($tri_outer, $rs_reach, $well_half) + 1.0}]
+row_tracks $row_in $x_trunk $x_out
+row_tracks $row_load $x_trunk $x_ring
+row_tracks $row_bleed $x_trunk $x_ring
+foreach side {-1 1} name {outn outp} net {A B} {
+    set y_top [dict get $row_bleed tracks $net]
+    vline m3 [expr {$side * $x_trunk}] [expr {[dict get $rs_out $name] - 0.2}] [expr {$y_top + 0.2}] 0.2
+    label_at $name m3 [expr {$side * $x_trunk}] $y_tri
 }
 
-# ---- outer substrate ring on vss ----
-set x_out [expr {max($tri_outer, $rs_reach, $cap_gap / 2.0 + $plate) + 1.0}]
-set y_bot [expr {$y_vcm - 1.2}]
-set y_top [expr {max($cap_top, $rb_top) + 1.0}]
-ring ps [expr {-$x_out - 0.3}] [expr {$y_bot - 0.3}] [expr {$x_out + 0.3}] [expr {$y_top + 0.3}]
-label_at vss m1 0 [expr {$y_bot - 0.15}]
+# ---- substrate ring and vss rail; the input pair's source track to both ----
+set y_bot [expr {$y_vcm - 1.6}]
+set y_top [expr {$y_vdd + 1.8}]
+foreach {x1 y1 x2 y2} [list -$x_out $y_bot -$x_out $y_top $x_out $y_bot $x_out $y_top \
+        -$x_out $y_bot $x_out $y_bot -$x_out $y_top $x_out $y_top] {
+    tap ps [expr {$x1 - 0.15}] [expr {$y1 - 0.15}] [expr {$x2 + 0.15}] [expr {$y2 + 0.15}]
+}
+hline m3 [expr {-$x_out - 0.3}] [expr {$x_out + 0.3}] $y_bot 1.0
+for {set x [expr {-$x_out + 1.0}]} {$x < $x_out} {set x [expr {$x + 4.0}]} {stack 1 3 $x $y_bot}
+foreach side {-1 1} {
+    set x [expr {$side * $x_out}]
+    cuts 1 $x $y_in 2
+    cuts 2 $x $y_in 2
+    vline m3 $x $y_bot [expr {$y_in + 0.35}] 0.3
+}
+label_at vss m3 0 $y_bot
 foreach slot [lsearch -all $order D] {
     set y [expr {$y_rs0 + $slot * $rs_pitch}]
     foreach side {-1 1} {hline m1 [expr {$side * $rs_head}] [expr {$side * ($x_out + 0.15)}] $y 0.13}
 }
-foreach side {-1 1} {hline m1 [expr {$side * $x_ring}] [expr {$side * ($x_out + 0.15)}] $y_in 0.13}
-vline m4 0 [expr {$rb_y0 - 0.15}] [expr {$y_top + 0.15}]
-stack 1 4 0 [expr {$y_top + 0.15}]
+
+# ---- vdd rail over the well's top tap, straps down its sides to the source tracks ----
+hline m3 [expr {-$x_out - 0.3}] [expr {$x_out + 0.3}] $y_vdd 1.0
+for {set x [expr {-$x_ring + 1.0}]} {$x < $x_ring} {set x [expr {$x + 4.0}]} {stack 1 3 $x $y_vdd}
+foreach side {-1 1} {
+    set x [expr {$side * $x_ring}]
+    foreach row [list $row_load $row_bleed] {
+        cut 1 $x [dict get $row tracks S]
+        cut 2 $x [dict get $row tracks S]
+    }
+    vline m3 $x [expr {$y_load - 0.2}] $y_vdd 0.3
+}
+label_at vdd m3 0 $y_vdd
 
 select top cell
 puts "gain_stage bbox [box values]"

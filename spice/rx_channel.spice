@@ -33,6 +33,7 @@ xdac  code4 code3 code2 code1 code0 half vb_dac pd in_r vdd vss offset_dac
 xcmp  outp outn clk cmp_en cmp vdd vss strongarm
 xwire pd fb_m in_r tia_m tia_r outp outn vcm vtune vb_bleed vbp_tia vb_dac code4 code3 code2 code1 code0 half clk cmp_en cmp vss wire_loads
 xwire_gs tia_m tia_r outp outn vcm vtune vb_bleed vss wire_loads_gain_stage
+xwells outp outn vss triode_wells
 .ends rx_channel_core
 
 .subckt rx_channel vdd vss ibias pd outp outn clk cmp_en cmp code4 code3 code2 code1 code0 half

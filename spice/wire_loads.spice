@@ -53,3 +53,13 @@ Cgs_vcm      vcm      vss 1.1f  $ 15 um: the RS pair's joint to the port
 Cgs_vtune    vtune    vss 4.4f  $ 60 um: gates of the triode branches of both sides, each in its own well
 Cgs_vb_bleed vb_bleed vss 2.2f  $ 30 um: gates of both bleeds
 .ends wire_loads_gain_stage
+
+* The n-wells of the six triode branches a side, each tied to its output, to the substrate.
+* Neither the MOS model (its bulk is the well) nor the layout extraction carries this junction,
+* so it stays on the outputs on schematics and on the extracted stage alike. 49 fF a side:
+* 111.6 um2 and 113 um of well edge a side as drawn, at the kit's NWell-to-substrate junction
+* data (the ddnwpsub diode of its diode models, the nearest structure it has) at 0.6 V.
+.subckt triode_wells outp outn vss
+Cwell_p outp vss 49f
+Cwell_n outn vss 49f
+.ends triode_wells
