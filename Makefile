@@ -60,10 +60,12 @@ logic:
 	@iverilog -g2012 -Wall -o build/logic/sar_cal_tb benches/logic/sar_cal_tb.sv rtl/sar_cal.sv
 	@vvp -n build/logic/sar_cal_tb | grep -v '\$$finish'
 
-test: netlists cosim venv
+test: netlists cosim venv layout
 	$(PY) -m pytest -q tests
-	signoff run signoff/rx.toml; status=$$?; \
-	  echo "---- signoff/pending: what is not met or not built yet ----"; cat signoff/pending; exit $$status
+	signoff run signoff/gain_stage.toml; gs=$$?; \
+	  signoff run signoff/rx.toml; rx=$$?; \
+	  echo "---- signoff/pending: what is not met or not built yet ----"; cat signoff/pending; \
+	  exit $$(( gs > rx ? gs : rx ))
 
 clean:
 	rm -rf build

@@ -14,9 +14,12 @@ leaves) and SIGNOFF_DIR (its run folder) set.
    every other element are unchanged, at the same code. The rppd's length is searched
    (bisection on log l) until |Zt(1 MHz)| equals the channel's within 0.1 dB.
 
-The gain stage's devices are found by their schematic names: XMIN_* input pair, XML_* M_L,
-XMT_* triode branches, XRB_* rppd across the triodes, XMB_* bleed (P side drives outp,
-N side outn). A netlist without them fails the bench.
+Both versions keep the gain stage's schematic (build/netlist/gain_stage.spice, renamed
+gain_stage_sch, with its estimated wiring), as the specification allows for this row, while
+the other cells come from SIGNOFF_NETLIST. The gain stage's devices are found by their
+schematic names: XMIN_* input pair, XML_* M_L, XMT_* triode branches, XRB_* rppd across the
+triodes, XCG_* gate capacitors, XMB_* bleed (P side drives outp, N side outn). A netlist
+without them fails the bench.
 
 Prints bw_ratio, both versions' bandwidths and |Zt(1 MHz)|, the reference rppd, and both
 versions' load currents and output DC.
@@ -53,7 +56,7 @@ def value(log: str, name: str) -> float:
 
 def reference_gain_stage(netlist: str) -> str:
     """The gain_stage subcircuit with its loads replaced as the specification's reference."""
-    mt = re.search(r"^\.subckt gain_stage .*?^\.ends.*?$", netlist, re.M | re.S | re.I)
+    mt = re.search(r"^\.subckt gain_stage_sch .*?^\.ends.*?$", netlist, re.M | re.S | re.I)
     if not mt:
         sys.exit("ac_rload: no gain_stage subcircuit in the netlist")
     body = mt.group(0).splitlines()
@@ -89,10 +92,27 @@ def inline(path: pathlib.Path) -> str:
     return "\n".join(out)
 
 
+GS_LINE = "xgs   tia_m tia_r outp outn vtune vb_bleed vcm vdd vss gain_stage"
+
+
+def schematic_gain_stage() -> str:
+    """The gain stage's schematic netlist under the name gain_stage_sch."""
+    text = (ROOT / "build/netlist/gain_stage.spice").read_text()
+    if not re.search(r"^\.subckt gain_stage ", text, re.M):
+        sys.exit("ac_rload: no gain_stage subcircuit in build/netlist/gain_stage.spice")
+    return re.sub(r"^\.subckt gain_stage ", ".subckt gain_stage_sch ", text, flags=re.M)
+
+
 def bench_text() -> str:
-    """rx_channel and the bench conditions with the idle logic, as the plain decks include them."""
+    """rx_channel and the bench conditions with the idle logic, as the plain decks include
+    them, with the gain stage's schematic and its estimated wiring in place of the stage."""
+    channel = inline(ROOT / "spice/rx_channel.spice")
+    if GS_LINE not in channel:
+        sys.exit("ac_rload: the gain stage instance of rx_channel_core is not as expected")
+    channel = channel.replace(GS_LINE, GS_LINE + "_sch\n"
+                              "xwire_gs tia_m tia_r outp outn vcm vtune vb_bleed vss wire_loads_gain_stage")
     return "\n".join([
-        inline(ROOT / "spice/rx_channel.spice"),
+        channel,
         ".param acsig=1 acvdd=0",
         inline(ROOT / "benches/common/channel.inc"),
         "xrx vdd 0 ibias pd outp outn clk cmp_en cmp c4 c3 c2 c1 c0 half rx_channel",
@@ -123,7 +143,7 @@ def op_lines(prefix: str) -> str:
 def main() -> int:
     run = pathlib.Path(os.environ["SIGNOFF_DIR"])
     header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
-    netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text() + "\n" + schematic_gain_stage()
     search = (ROOT / "benches/common/search.inc").read_text()
     text = bench_text()
 

@@ -13,7 +13,7 @@ Eb_gp b_gp 0 xrx.xcore.xgs.gp 0 1
 Eb_vtune b_vtune 0 xrx.vtune 0 1
 Eb_vdd b_vdd 0 vdd 0 1
 xb_mt b_gp b_vtune b_outp b_outp sg13_lv_pmos w=12u l=0.3u ng=2 mm_ok=0
-xb_rb b_gp b_outp 0 rppd w=1e-6 l=7.6e-6 m=1 b=0 mm_ok=0
+xb_rb b_gp b_outp 0 rppd w=1e-6 l=8.5e-6 m=1 b=0 mm_ok=0
 xb_ml b_outp b_gp b_vdd b_vdd sg13_lv_pmos w=240u l=0.3u ng=24 mm_ok=0
 
 .control

@@ -7,7 +7,7 @@ set load    {w 240 l 0.3 ng 24}
 set bleed   {w 24 l 0.5 ng 6}
 set triode  {w 12 l 0.3 ng 2}
 set triodes 6
-set rb      {w 1 l 7.6}
+set rb      {w 1 l 8.5}
 set rs      {w 0.5 l 100}
 set cg      {w 8 l 8}
 

@@ -21,8 +21,9 @@
 * The replica's feedback end is joined to its input inside the core, where the replica's
 * 200 fF dummy and the DAC's replica output also meet.
 *
-* xwire holds the routing between blocks; xwire_gs the part of each net inside the gain
-* stage, which goes once the stage is extracted.
+* xwire holds the routing between blocks; the gain stage is drawn, so its own wiring comes
+* from its extraction (wire_loads_gain_stage stays for the benches that keep its schematic).
+* xwells carries the triode wells' junction to the substrate, which no netlist has.
 .include $ROOT/spice/wire_loads.spice
 
 .subckt rx_channel_core vdd vss ibias pd fb_m vcm_in vcm vtune_fb vtune outp outn clk cmp_en cmp code4 code3 code2 code1 code0 half
@@ -32,7 +33,6 @@ xbias ibias vcm_in vbp_tia vtune vtune_fb vb_bleed vb_dac vdd vss bias
 xdac  code4 code3 code2 code1 code0 half vb_dac pd in_r vdd vss offset_dac
 xcmp  outp outn clk cmp_en cmp vdd vss strongarm
 xwire pd fb_m in_r tia_m tia_r outp outn vcm vtune vb_bleed vbp_tia vb_dac code4 code3 code2 code1 code0 half clk cmp_en cmp vss wire_loads
-xwire_gs tia_m tia_r outp outn vcm vtune vb_bleed vss wire_loads_gain_stage
 xwells outp outn vss triode_wells
 .ends rx_channel_core
 

@@ -215,10 +215,10 @@ C {lab_pin.sym} 1380 1350 0 0 {name=l124 lab=vtune_fb}
 C {lab_pin.sym} 1420 1380 0 1 {name=l125 lab=vrep}
 C {lab_pin.sym} 1420 1350 0 1 {name=l126 lab=vrep}
 T {MT: 36/0.3 ng=6: three triode branches in one, so its mismatch to the twelve real ones averages down} 1460 1340 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1400 1500 0 0 {name=RREF w=0.5e-6 l=5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1400 1500 0 0 {name=RREF w=0.5e-6 l=5.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1400 1470 0 1 {name=l127 lab=vrep}
 C {lab_pin.sym} 1400 1530 0 1 {name=l128 lab=de}
-T {RREF: rppd 0.5/5 um, 2.5 kOhm: the target of three branches; six in parallel with RB set R_g} 1460 1490 0 0 0.15 0.15 {}
+T {RREF: rppd 0.5/5.6 um, 2.8 kOhm: the target of three branches; six in parallel with RB set R_g} 1460 1490 0 0 0.15 0.15 {}
 C {nmos_lv.sym} 1400 1650 0 0 {name=N4 w=4u l=4u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u}
 C {lab_pin.sym} 1420 1620 0 1 {name=l129 lab=dt}
 C {lab_pin.sym} 1380 1650 0 0 {name=l130 lab=ibias}

@@ -70,10 +70,10 @@ C {lab_pin.sym} -20 1200 0 0 {name=l34 lab=vtune}
 C {lab_pin.sym} 20 1230 0 1 {name=l35 lab=outp}
 C {lab_pin.sym} 20 1200 0 1 {name=l36 lab=outp}
 T {MT_P5: triode branch, outp side, own n-well on its source} 60 1190 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 0 1350 0 0 {name=RB_P w=1e-6 l=7.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 1350 0 0 {name=RB_P w=1e-6 l=8.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 1320 0 1 {name=l37 lab=gp}
 C {lab_pin.sym} 0 1380 0 1 {name=l38 lab=outp}
-T {RB_P: rppd 1/7.6 um, 2.1 kOhm: bounds R_g where the triodes are weakest; at tt the triodes carry ~60 % of the gate conductance} 60 1340 0 0 0.15 0.15 {}
+T {RB_P: rppd 1/8.5 um, 2.3 kOhm: bounds R_g where the triodes are weakest; at tt the triodes carry ~60 % of the gate conductance} 60 1340 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 0 1500 0 0 {name=CG_P model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 1470 0 1 {name=l39 lab=gp}
 C {lab_pin.sym} 0 1530 0 1 {name=l40 lab=vdd}
@@ -136,7 +136,7 @@ C {lab_pin.sym} 680 1050 0 0 {name=l76 lab=vtune}
 C {lab_pin.sym} 720 1080 0 1 {name=l77 lab=outn}
 C {lab_pin.sym} 720 1050 0 1 {name=l78 lab=outn}
 T {MT_N5: triode branch, outn side, own n-well on its source} 760 1040 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 700 1200 0 0 {name=RB_N w=1e-6 l=7.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 700 1200 0 0 {name=RB_N w=1e-6 l=8.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 1170 0 1 {name=l79 lab=gn}
 C {lab_pin.sym} 700 1230 0 1 {name=l80 lab=outn}
 T {RB_N: match of RB_P} 760 1190 0 0 0.15 0.15 {}
