@@ -70,10 +70,10 @@ test: netlists cosim venv layout
 clean:
 	rm -rf build
 
-# The datasheet's curves (generated PNGs in docs/) from the typical-corner runs.
+# The datasheet's curves (generated PNGs in doc/) from the typical-corner runs.
 plots: netlists cosim venv
 	@for b in ac ac_rload tia_loop cal; do signoff sim signoff/rx.toml $$b --corner tt --samples 0 | grep -E "^$$b tt[ :]" || exit 1; done
-	$(PY) docs/plots.py
+	$(PY) doc/plots.py
 
 # Each block's shortest bench once at the crossing corners of benches/crossings.toml (slow
 # devices with fast passives, fast devices with slow passives, fast and hot at 1.08 V),

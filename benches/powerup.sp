@@ -22,7 +22,7 @@ xrx vdd 0 ibias pd outp outn clk cmp_en cmp c4 c3 c2 c1 c0 half rx_channel
 .control
 set num_threads=1
 save outp outn clk rst_n done vdd#branch
-tran 1n 60u uic
+tran 10n 60u uic
 set wr_singlescale
 set wr_vecnames
 let vdiff = v(outp) - v(outn)

@@ -2,7 +2,7 @@
 """The datasheet's curves at the typical corner, from the bench runs' own data files.
 
 Reads the folders that `signoff sim signoff/rx.toml BENCH --corner tt --samples 0` leaves
-(build/signoff/rx.sim.BENCH/spec/BENCH/tt/) and writes small PNGs into docs/:
+(build/signoff/rx.sim.BENCH/spec/BENCH/tt/) and writes small PNGs into doc/:
   zt_tt.png        |Zt| of the calibrated channel and of its resistor-loaded reference
                    (benches ac and ac_rload)
   tia_loop_tt.png  Bode plot of the main TIA's loop gain (bench tia_loop)
@@ -31,7 +31,7 @@ def run(bench: str) -> pathlib.Path:
 
 
 def main() -> int:
-    out = ROOT / "docs"
+    out = ROOT / "doc"
     f, d = m.read_wrdata(run("ac") / "ac.dat")
     fr, dr = m.read_wrdata(run("ac_rload") / "ref.dat")
     fig, ax = plt.subplots(figsize=(5.5, 3.4), dpi=110)

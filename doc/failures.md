@@ -1,0 +1,159 @@
+# Design failures met, with cause and fix
+
+Each entry names the run that showed it. Runs are `signoff sim signoff/rx.toml BENCH --corner C
+--samples 0` unless said; block runs are `python3 benches/blocks/run.py benches/blocks/NAME.sp`.
+
+## F1 — DAC step below 4 mV at ss_hot (dac_step, first cut)
+- Seen: dac at ss_hot printed lsb_mv = 3.79 (tt 4.66, ff_cold 5.30), with the TIA's RF at 2.5 kOhm
+  (ac at tt: zt_dbohm = 67.16, i.e. Zt_diff = 2.28 kOhm, under the architecture's 2.5 kOhm).
+- Cause: the gain stage's gain in the channel is about 1.14, not 1.25, because the TIA output
+  (about 0.56 V at tt) sets a lower input-pair current than the stand-in used in the block bench;
+  the hot corners lose a further 1 dB of Zt. The step is 2 I_u Zt_diff, so the whole window
+  moved low.
+- Fix: RF 1.0/9.4 um -> 1.0/10.3 um rppd (2.75 kOhm), centring the step's corner spread in
+  4-6 mV: dac then printed 5.06 (tt), 4.13 (ss_hot), 5.76 (ff_cold) mV; ac at tt 67.90 dBohm.
+  Noise also gains from the larger RF.
+
+## F2 — The gain stage alone cannot reach 1.45x its resistor-loaded bandwidth (block bench)
+- Seen: benches/blocks/gain_stage.sp printed a stage-alone ratio of 1.09-1.13 (tt, ss_cold,
+  ff_hot).
+- Cause: at 1 mA a side and a gain of 1.25, gm_L is about 4.5 mS and the resistor-loaded stage
+  alone already reaches about 3 GHz, near M_L's own f_T; the active inductor's added
+  capacitance eats most of the lift there.
+- Fix: none needed for the row, which the specification takes on the whole channel (the stage
+  in its place): the AI is tuned to lift the TIA's roll-off (the stage alone peaks about
+  2.5 dB near 2.5 GHz), and ac_rload on the channel printed bw_ratio = 1.63 at tt.
+
+## F3 — Triodes off at ss_cold (R1)
+- Seen: bias at ss_cold printed vtune = 0 V and r_triode = 17.9 kOhm: at an output common mode
+  of 0.455 V the triode PMOS are nearly off even with their gates at 0 V.
+- Cause: the output common mode at ss_cold (vdd 1.08 V, V_SG of M_L at its density) is lower
+  than the plan's 0.52-0.56 V; the triode's resistance is steep there (tool notes: 52 kOhm at a
+  0.45 V source).
+- Fix: the recorded design decision of the plan's risks: an rppd RB (2.1 kOhm) across each
+  side's triode branches bounds the AI's gate resistance (r_ai = 1.96 kOhm at ss_cold against
+  1.54 kOhm at tt); ac at ss_cold printed no peaking.
+
+## F4 — Comparator output glitched while the latch nodes fell together (strongarm, block bench)
+- Seen: in benches/blocks/strongarm.sp the first cut's `cmp` toggled more often than the
+  decisions did (the bench counts cmp's edges against the decisions' toggles).
+- Cause: both StrongARM output nodes fall together at the start of each evaluation; the SR
+  latch's inverters saw both as low for a moment and set and reset the latch.
+- Fix: skewed inverters (weak 0.3/0.5 PMOS, 1/0.13 NMOS) between the latch nodes and the NOR SR
+  latch, so that only a resolved node reaches it; the bench then printed cmp_edges = 8 of 8.
+
+## F5 — Comparator isolation slower than 10 ns at ss_cold (strongarm, block bench)
+- Seen: a copy of the block bench at an input common mode of 0.5 V printed tau_iso_ns = 10.2
+  at ss_cold with 0.5/16 um rppd isolation, over the architecture's 10 ns.
+- Cause: wcs rppd (+10 %) and the pair's gate capacitance, which grows with the cap_cmim added
+  to bound kickback.
+- Fix: isolation rppd 0.5/14.5 um; the block bench then printed tau_iso_ns = 8.2 at ss_cold with
+  a common mode of 0.6 V. At 0.45 V (the channel's ss_cold common mode) the bench's measure gave
+  no valid figure (0.0025 ns), so that point is not shown.
+
+## F6 — Comparator offset sigma over the review's budget (R6), closed
+- Seen: the comparator bench over 10 samples at tt gave sigma 1.65 mV at a fixed 0.6 V input
+  common mode, and 2.62 mV at the channel's common mode of 0.79 V, against 1.0 mV.
+- Cause: found with the kit's per-instance `mm_ok = 0`, one device group at a time, at the
+  channel's common mode (each switched-off device followed by a dummy copy so that the later
+  devices keep their draws). The wide 4/0.13 tail switch drove the pair hard, so the pair
+  integrated for ~0.3 ns and gained only ~3; the 4/0.5 latch NMOS (3.9 mV sigma each) then
+  added 1.7 mV at the input, and the pair's current-factor mismatch ~0.6 mV. Latch NMOS only:
+  1.70 mV; pair only: 1.08 mV; all on: 2.62 mV at tt.
+- Fix: a 0.5/1 tail that limits the current, input pair 64/1.5 (8 fingers), latch NMOS 8/1,
+  latch PMOS 4/1, isolation 1/29 um rppd, gate capacitors removed (with them the isolation time
+  constant passed 10 ns). Sigma 0.66 mV at tt and 0.62 mV at ss_cold
+  (`signoff sim signoff/rx.toml comparator --samples 10`); all five corners in
+  doc/comparator_corners.md. Decision time at +/-1 mV rose from 1.6 to 7.4 ns (half period 25 ns).
+
+## F7 — Noise stretch missed, attempts 2 and 3 (R12, R18)
+- Seen: attempt 1 of the first build (RF 2.5 -> 2.75 kOhm) left noise at 257-304 nA against
+  150 nA. The bench's contributor shares showed the 31 DAC units alone at 45 % of the output
+  noise power at RF ~5 kOhm (scratch sweep of the channel, tt), most of it the units'
+  induced gate noise: long 1/4 units have a large C_gs at a tiny g_m.
+- Attempt 2 (commit a3a8a28, schematics, no wire loads on the stage): RF 6 kOhm (TIA pole
+  ~420 MHz), DAC units 0.3/2 at ~0.6 uA, the AI re-tuned to lift the TIA pole with a long-L M_L
+  and six triode branches: noise 103-124 nA over the five corners (`signoff sim ... noise`,
+  five corners), bw 477-747 MHz.
+- Attempt 3 (the final balance, gain stage extracted): see the README's results; 106-125 nA
+  over the five corners, the shares being RF ~30 %, DAC ~22 %, TIA devices ~18 %, the AI's gate
+  resistance ~10 %, the rest of the gain stage ~20 % (bench noise, signoff sim at the five
+  corners on commit d7c11a7).
+- Fix: the balance above; the row is met.
+
+## F8 — The vtune servo railed at ss_cold and could not reach its target at ff_hot (R17)
+- Seen: with the first-build single-stage OTA on the new triodes, the servo error was -4 mV
+  at ss_cold and +7 mV at ff_hot against a ~10 mV sense drop (scratch op runs of the channel).
+- Cause: three in turn. The output common mode at ss_cold (0.52 V with M_L at L = 0.13) left
+  the triodes in deep weak inversion; the OTA's PMOS input pair at L = 0.5 needed more V_SG
+  than the M_L replica, starving its tail; and the current-mirror load saw 0.13-0.65 V at its
+  output against its diode's ~0.3 V, a systematic offset of several mV.
+- Fix: M_L at L = 0.3, whose |V_T| is lower than at 0.13 (V_SG at equal current per square
+  0.509 -> 0.453 V at ss_cold), so the output common mode is 0.60 V there; triode branches
+  12/0.3; a two-stage OTA whose first stage sees equal V_DS on both mirror devices, with the
+  pair at 0.01 uA/um (tail V_SD 0.15 V at every corner). vtune now spans 0.13-0.67 V.
+
+## F9 — A single wide finger does not match a fingered device (model)
+- Seen: a 100/0.13 PMOS drawn as one finger needed V_SG 0.43 V at 0.12 uA where the same width
+  in ten fingers needed 0.17 V (scratch op, tt); the M_L replica as one 10 um finger carried
+  ~11 % less current density than M_L's 10 um fingers at the same voltage only once their
+  finger widths were made equal.
+- Fix: every replica and mirror pair in the bias block uses the finger width of the device it
+  copies (MREP 10 um fingers like M_L, MT 6 um like the triodes, PDAC 0.3 um like the units).
+
+## F10 — Servo phase margin 8 deg after the second stage (servo_pm)
+- Seen: bias_loop at tt printed servo_pm_deg = 8.4 with the unity gain at 893 kHz.
+- Cause: the Miller capacitor (0.6 pF) left the second stage's output pole (vtune carries CT
+  1.35 pF and the triode gates) near the crossover, with the right-half-plane zero close by.
+- Fix: 50x50 um Miller cap_cmim with a 0.5/200 um rppd nulling resistor in series: 56-69 deg
+  over the five corners on the extracted stage.
+
+## F11 — The bleed left saturation at ff, 1.08 V, -20 C (headroom)
+- Seen: sat at ff_cold, 1.08 V, -20 C printed mb_n_mv = -20 (headroom row's own bench).
+- Cause: the bleed's V_SD is M_L's V_SG, ~0.39 V at ff cold, while an 8/0.5 bleed at its
+  0.2 mA needed more V_DSAT.
+- Fix: bleeds 24/0.5 (6 fingers), a 24:1 copy of MBD: headroom 86-131 mV at every process corner.
+
+## F12 — Common-mode loop offset of 6.5 mV (iml_ratio)
+- Seen: vcm - vrep = +6.5 mV at tt (scratch op), i.e. M_L ~20 % off its replica's density,
+  and the servo's replica triode at vrep saw a different source voltage than the real ones.
+- Cause: the comparator's mirror diode sat at 0.25 V and the integrator node at 0.62 V (the
+  PMOS transconductor's gate level): a V_DS difference on long but finite-r_out devices.
+- Fix: an NMOS transconductor NX in weak inversion pulls the bleed diode directly, so the
+  integrator node sits at ~0.27 V beside the diode's 0.25 V: offset 0.3 mV, iml_ratio 0.98-1.04.
+
+## F13 — DAC step out of its window at the crossings (R21)
+- Seen: with M_L fed from a PTAT/R current (a constant g_m for the AI) the step was 3.78 mV at
+  ss devices with bcs passives and 6.04 mV at ff devices with wcs passives (`make crossings`
+  on commit c53f2bd), inside the window at the five corners.
+- Cause: g_m of M_L tracked 1/R, so the stage gain tracked R and the step went as R, while the
+  five corners pair slow devices with slow passives and hid it. An attempt to hold the input
+  pair's current instead, by a replica TIA leg that set the TIA load current, moved the TIA
+  current from 1.0 to 2.1 mA over the corners and its own reference leg lost headroom at
+  1.08 V; it was taken out.
+- Fix: M_L's replica current is half a constant mirror of the bias current and half PTAT/R,
+  and the DAC reference is V_GS(M1)/RC plus a small dV_GS/RP part, both rppd: the step is
+  4.38-5.52 mV at the five corners and within the window at the crossings (doc/crossings.md).
+
+## F14 — ac_rload hung with the gate capacitors in the stage
+- Seen: the resistor-loaded reference's operating point fell back to a transient and ran for
+  more than 8 minutes.
+- Cause: removing M_L, the triodes and RB left CG on a floating node.
+- Fix: the reference drops CG with the other active-inductor parts.
+
+## F15 — A comparator transient could stop short without failing
+- Seen: one sample at ss_cold stopped at 4.66 ns with "timestep too small" while ngspice exited
+  0, and the offset search read a stale decision (-8.0 mV).
+- Fix: the SR latch starts set (`.ic`), a stopped trial is re-run with a finer step, and the
+  bench fails if any transient ends short.
+
+## F16 — Layout: the M_L gate wiring budget and the triode wells
+- Seen: layout/caps.py on the extraction gives ~23 fF on each M_L gate against the review's
+  5 fF (R20), and 23-25 fF on the outputs (budget 30 fF).
+- Cause: 6.3 fF of it is the M_L gate area counted again by the kit's Magic rules (poly over
+  the well), ~2.7 fF the gate capacitor's fringe, ~3.4 fF the triodes; the rest is the two
+  42 um gate bars across the 24-finger rows. The triode wells' junction to the substrate is not
+  extracted at all.
+- Fix: none for the gate figure, which stays on signoff/pending; against the ~0.7 pF on each M_L
+  gate it moves the AI zero by about 3 %. The wells' junction is estimated at 49 fF a side and
+  carried on the outputs in every simulation (spice/wire_loads.spice, triode_wells).
