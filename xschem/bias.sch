@@ -261,24 +261,24 @@ C {lab_pin.sym} 2080 600 0 0 {name=l154 lab=dt}
 C {lab_pin.sym} 2120 630 0 1 {name=l155 lab=tl}
 C {lab_pin.sym} 2120 600 0 1 {name=l156 lab=tl}
 T {PB: 100/0.4 ng=10: match of PA} 2160 590 0 0 0.15 0.15 {}
-C {nmos_lv.sym} 2100 750 0 0 {name=NA w=2u l=20u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {nmos_lv.sym} 2100 750 0 0 {name=NA w=2u l=5u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
 C {lab_pin.sym} 2120 720 0 1 {name=l157 lab=oa}
 C {lab_pin.sym} 2080 750 0 0 {name=l158 lab=oa}
 C {lab_pin.sym} 2120 780 0 1 {name=l159 lab=vss}
 C {lab_pin.sym} 2120 750 0 1 {name=l160 lab=vss}
-T {NA: 2/20: first-stage load diode, long for gain} 2160 740 0 0 0.15 0.15 {}
-C {nmos_lv.sym} 2100 900 0 0 {name=NB w=2u l=20u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+T {NA: 2/5: first-stage load diode, short so that the mirror pole sits far above the crossover} 2160 740 0 0 0.15 0.15 {}
+C {nmos_lv.sym} 2100 900 0 0 {name=NB w=2u l=5u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
 C {lab_pin.sym} 2120 870 0 1 {name=l161 lab=ob}
 C {lab_pin.sym} 2080 900 0 0 {name=l162 lab=oa}
 C {lab_pin.sym} 2120 930 0 1 {name=l163 lab=vss}
 C {lab_pin.sym} 2120 900 0 1 {name=l164 lab=vss}
-T {NB: 2/20: match of NA} 2160 890 0 0 0.15 0.15 {}
-C {nmos_lv.sym} 2100 1050 0 0 {name=N2S w=4u l=20u ng=2 m=1 as=1.36p ad=0.76p ps=9.36u pd=4.76u}
+T {NB: 2/5: match of NA} 2160 890 0 0 0.15 0.15 {}
+C {nmos_lv.sym} 2100 1050 0 0 {name=N2S w=4u l=5u ng=2 m=1 as=1.36p ad=0.76p ps=9.36u pd=4.76u}
 C {lab_pin.sym} 2120 1020 0 1 {name=l165 lab=vtune}
 C {lab_pin.sym} 2080 1050 0 0 {name=l166 lab=ob}
 C {lab_pin.sym} 2120 1080 0 1 {name=l167 lab=vss}
 C {lab_pin.sym} 2120 1050 0 1 {name=l168 lab=vss}
-T {N2S: 4/20 ng=2: second stage, 2 x NA at 2 uA; pulls vtune to ~0.1 V} 2160 1040 0 0 0.15 0.15 {}
+T {N2S: 4/5 ng=2: second stage, 2 x NA at 2 uA; pulls vtune to ~0.1 V} 2160 1040 0 0 0.15 0.15 {}
 C {pmos_lv.sym} 2100 1200 0 0 {name=P2S w=16u l=1u ng=1 m=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u}
 C {lab_pin.sym} 2120 1170 0 1 {name=l169 lab=vtune}
 C {lab_pin.sym} 2080 1200 0 0 {name=l170 lab=vbt}
@@ -289,10 +289,10 @@ C {sg13g2_pr/cap_cmim.sym} 2100 1350 0 0 {name=CC model=cap_cmim w=50e-6 l=50e-6
 C {lab_pin.sym} 2100 1320 0 1 {name=l173 lab=vtune}
 C {lab_pin.sym} 2100 1380 0 1 {name=l174 lab=cz}
 T {CC: cap_cmim 50x50 um: Miller compensation of the servo} 2160 1340 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 2100 1500 0 0 {name=RZ w=0.5e-6 l=200e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2100 1500 0 0 {name=RZ w=0.5e-6 l=100e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2100 1470 0 1 {name=l175 lab=cz}
 C {lab_pin.sym} 2100 1530 0 1 {name=l176 lab=ob}
-T {RZ: rppd 0.5/200 um: nulling resistor, puts the Miller zero in the left half plane} 2160 1490 0 0 0.15 0.15 {}
+T {RZ: rppd 0.5/100 um: nulling resistor, puts the Miller zero in the left half plane} 2160 1490 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 2100 1650 0 0 {name=CT model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2100 1620 0 1 {name=l177 lab=vdd}
 C {lab_pin.sym} 2100 1680 0 1 {name=l178 lab=vtune}

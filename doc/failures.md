@@ -157,3 +157,13 @@ Each entry names the run that showed it. Runs are `signoff sim signoff/rx.toml B
 - Fix: none for the gate figure, which stays on signoff/pending; against the ~0.7 pF on each M_L
   gate it moves the AI zero by about 3 %. The wells' junction is estimated at 49 fF a side and
   carried on the outputs in every simulation (spice/wire_loads.spice, triode_wells).
+
+## F17 — Crossings: the vtune servo at ff devices, cold, wcs passives
+- Seen: `make crossings` at commit 204b937 gave servo_pm 23.9 deg at ff_cold_wcs (crossover
+  2.3 MHz, 76 dB at DC), against 56 deg at the worst signed-off corner (ff_cold).
+- Cause: the first stage's mirror (NA, NB and the second stage N2S, all 20 um long) put a pole
+  near 2 MHz, and the 104 kOhm nulling resistor held the loop gain flat above its zero, so at the
+  corner with the most gain the crossover moved into that pole.
+- Fix: NA, NB and N2S 5 um long (the mirror pole moves past 10 MHz; the first stage's gain is set
+  by PB anyway) and RZ 0.5/100 um. Block bench bias_loop: servo_pm 77-101 deg at the five
+  corners and five crossings; vtune at 10 samples stays 0.12-0.39 V at ss_cold and tt.
