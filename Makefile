@@ -1,11 +1,3 @@
-# jinpeak-rx: netlists of the xschem leaves, the cosimulation library of the logic,
-# the typical-corner figures, and the tests with sign-off.
-#
-#   make          netlists, cosim library, then every bench at tt (no mismatch) via signoff sim
-#                 (about 8 minutes: powerup alone is a 60 us transient)
-#   make test     pytest of the measurement code, then `signoff run signoff/rx.toml`,
-#                 then the pending list
-#   make logic    the Icarus reset test of sar_cal (bench `logic`)
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
@@ -13,11 +5,11 @@ LEAVES := tia_pair gain_stage bias offset_dac strongarm
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 PY := build/venv/bin/python
 PYTHON_SYS ?= /usr/bin/python3
-BENCHES := ac ac_rload psrr noise tia_loop dac sat bias comparator cal powerup
+BENCHES := ac ac_rload psrr noise tia_loop dac sat bias bias_loop comparator pulse model model_cal model_sweep cal powerup
 COSIM := build/cosim/sar_cal_cosim.so
 RTL := rtl/sar_cal.sv rtl/sar_cal_cosim.sv
 
-.PHONY: all netlists cosim venv typical test logic plots clean
+.PHONY: all netlists cosim model venv typical test logic plots clean
 all: netlists cosim venv typical
 
 netlists: $(NETLISTS)
@@ -42,6 +34,12 @@ $(COSIM): $(RTL)
 	  || { tail -20 vlnggen.log; exit 1; }
 	@test -s $@ || { tail -20 build/cosim/vlnggen.log; echo "no $@"; exit 1; }
 
+# the Verilog-A model of the channel, for benches model and model_cal
+model: build/model/rx_channel.osdi
+build/model/rx_channel.osdi: model/rx_channel.va
+	@mkdir -p build/model
+	openvaf $< -o $@ > build/model/openvaf.log 2>&1 || { cat build/model/openvaf.log; exit 1; }
+
 # Python for the measurement code and the tests (numpy, scipy, pytest, matplotlib).
 venv: $(PY)
 $(PY): requirements.txt
@@ -50,17 +48,17 @@ $(PY): requirements.txt
 	@touch $@
 
 # Every bench once at the typical corner, without mismatch.
-typical: netlists cosim venv
+typical: netlists cosim model venv layout
 	@for b in $(BENCHES); do signoff sim signoff/rx.toml $$b --corner tt --samples 0 | grep -E "^$$b tt[ :]" || exit 1; done
 	@$(MAKE) -s logic
 
 # The Icarus reset test of the logic: prints its failing checks and "failures = N".
 logic:
 	@mkdir -p build/logic
-	@iverilog -g2012 -Wall -o build/logic/sar_cal_tb benches/logic/sar_cal_tb.sv rtl/sar_cal.sv
+	@iverilog -g2012 -Wall -o build/logic/sar_cal_tb -s sar_cal_tb -s sar_cal_known benches/logic/sar_cal_tb.sv benches/logic/sar_cal_known.sv rtl/sar_cal.sv
 	@vvp -n build/logic/sar_cal_tb | grep -v '\$$finish'
 
-test: netlists cosim venv layout
+test: netlists cosim model venv layout
 	$(PY) -m pytest -q tests
 	signoff run signoff/gain_stage.toml; gs=$$?; \
 	  signoff run signoff/rx.toml; rx=$$?; \
@@ -70,10 +68,20 @@ test: netlists cosim venv layout
 clean:
 	rm -rf build
 
-# The datasheet's curves (generated PNGs in doc/) from the typical-corner runs.
-plots: netlists cosim venv
-	@for b in ac ac_rload tia_loop cal; do signoff sim signoff/rx.toml $$b --corner tt --samples 0 | grep -E "^$$b tt[ :]" || exit 1; done
-	$(PY) doc/plots.py
+# The datasheet's curves (PNGs in doc/) from nominal runs: ac, psrr and noise at the five
+# corners, the other plotted benches at tt. Each caption names its run.
+PLOT_RUNS := build/plots
+plots: netlists cosim model venv layout
+	signoff sim signoff/rx.toml ac psrr noise --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 4 --out $(PLOT_RUNS)/corners
+	signoff sim signoff/rx.toml ac_rload tia_loop cal pulse --corner tt --samples 0 -j 4 --out $(PLOT_RUNS)/tt
+	$(PY) doc/plots.py $(PLOT_RUNS)/corners $(PLOT_RUNS)/tt --name "make plots, $$(date +%F), at $$(git describe --always --dirty)"
+
+# The logic through the sg13g2_stdcell OpenROAD flow (bench flow), then the reset test on its
+# routed netlist (bench logic_gates). Each runs the flow afresh on one core.
+.PHONY: flow
+flow: venv
+	$(PY) benches/flow.py
+	$(PY) benches/logic_gates.py
 
 # Each block's shortest bench once at the crossing corners of benches/crossings.toml (slow
 # devices with fast passives, fast devices with slow passives, fast and hot at 1.08 V),

@@ -1,8 +1,5 @@
-// sar_cal_cosim: sar_cal with one input vector and one output vector, for
-// ngspice's d_cosim through Verilator (Verilator reorders scalar ports).
-//   in  = {cmp, rst_n, clk}
-//   out = {done, cmp_en, half, code[4:0]}
 `timescale 1ns / 1ps
+// one input and one output vector, because Verilator reorders scalar ports for d_cosim
 module sar_cal_cosim (
     input  logic [2:0] in,
     output logic [7:0] out

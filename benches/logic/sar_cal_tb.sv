@@ -65,6 +65,8 @@ module sar_cal_tb;
       begin repeat (64) @(posedge clk); end
     join_any
     disable fork;
+    // on the routed netlist done can rise a few steps ahead of the code's buffers
+    #1;
     if (done !== 1'b1) begin
       fail($sformatf("%s: done not raised within 64 cycles", tag));
       return;

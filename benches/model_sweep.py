@@ -1,0 +1,77 @@
+#!/usr/bin/env python3
+"""model_sweep: the logic's self-checking bench around the model. sar_cal through d_cosim
+calibrates the model, fitted at this corner, at each offset of tests/cases/model_cal_offsets.txt,
+and every final code is checked against the search rule's."""
+import os
+import pathlib
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import measure as m  # noqa: E402
+import model  # noqa: E402
+import model_cal  # noqa: E402
+
+CASES = ROOT / "tests/cases/model_cal_offsets.txt"
+
+
+def read_offsets(path: pathlib.Path) -> list[float]:
+    offsets = []
+    for n, line in enumerate(path.read_text().splitlines(), 1):
+        text = line.split("#", 1)[0].strip()
+        if not text:
+            continue
+        try:
+            offsets.append(float(text))
+        except ValueError:
+            raise ValueError(f"{path}:{n}: not a number: {text!r}") from None
+    if not offsets:
+        raise ValueError(f"{path}: no offsets")
+    return offsets
+
+
+def search_code(vdiff) -> int:
+    """The code that the search rule ends on, for Vdiff(code, half) given as a function."""
+    code = 0
+    for bit in (16, 8, 4, 2, 1):
+        if vdiff(code + bit, 1) < 0:
+            code += bit
+    return code
+
+
+def main() -> int:
+    run = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+    offsets = read_offsets(CASES)
+
+    p, _ = model.fitted_parameters(run, header, netlist)
+    vdd = model.header_param(header, "vdd")
+    wrong, worst_mv = 0, 0.0
+    for i, offset in enumerate(offsets):
+        case = dict(p, vos_v=offset * p["lsb_v"])
+        card = model.model_card(case)
+        folder = run / f"case_{i}"
+        model.run_ngspice(model_cal.cal_deck(model.model_header(header), f"{card}\n.include {model.WRAPPER}"),
+                          "cal", folder)
+        t, d = m.read_wrdata(folder / "cal.dat")
+        fig = m.cal_figures(t, d["vdiff"], d["v(clk)"], d["v(rst_n)"], d["v(done)"], d["ivdd"], vdd)
+        got = model_cal.final_code(d, vdd)
+        want = search_code(lambda c, h: case["vos_v"] + case["lsb_v"] * (c - 16 + case["half_lsb"] * h))
+        ok = got == want and fig["done_cycles"] == 18
+        wrong += not ok
+        if 0 <= want <= 31 and abs(offset) < 16:
+            worst_mv = max(worst_mv, fig["residual_mv"])
+        print(f"# offset {offset:+.2f} LSB: code {got} (expected {want}), done after {fig['done_cycles']:g} "
+              f"cycles, residual {fig['residual_mv']:.3f} mV{'' if ok else '  WRONG'}")
+    print(f"cases = {len(offsets)}")
+    print(f"wrong_codes = {wrong}")
+    print(f"worst_residual_mv = {worst_mv:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (model.BenchError, ValueError, OSError, KeyError) as err:
+        sys.exit(f"model_sweep: {type(err).__name__}: {err}")
