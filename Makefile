@@ -14,8 +14,8 @@ all: netlists cosim venv typical
 
 netlists: $(NETLISTS)
 
-# xschem netlists one leaf as a .subckt whose ports follow the leaf's symbol.
-# A device whose symbol is not found is written 'IS MISSING': that fails the build.
+# leaf netlists, one .subckt each
+# xschem writes a device whose symbol it cannot find as IS MISSING, so that text fails the build
 build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/nmos_lv.sym xschem/pmos_lv.sym
 	@mkdir -p build/netlist $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
@@ -24,8 +24,8 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/nmos_lv.sym xschem/pmos_
 	@test -s $@ || { echo "no netlist for $*"; exit 1; }
 	@! grep -n "IS MISSING" $@ || { rm -f $@; exit 1; }
 
-# sar_cal for ngspice's d_cosim, compiled by Verilator through ngspice's vlnggen script,
-# which names the library after the first .v file it is given.
+# sar_cal for d_cosim, through Verilator
+# vlnggen names the library after the first .v file it is given, hence the link
 cosim: $(COSIM)
 $(COSIM): $(RTL)
 	@rm -rf build/cosim && mkdir -p build/cosim
@@ -34,25 +34,25 @@ $(COSIM): $(RTL)
 	  || { tail -20 vlnggen.log; exit 1; }
 	@test -s $@ || { tail -20 build/cosim/vlnggen.log; echo "no $@"; exit 1; }
 
-# the Verilog-A model of the channel, for benches model and model_cal
+# Verilog-A model of the channel
 model: build/model/rx_channel.osdi
 build/model/rx_channel.osdi: model/rx_channel.va
 	@mkdir -p build/model
 	openvaf $< -o $@ > build/model/openvaf.log 2>&1 || { cat build/model/openvaf.log; exit 1; }
 
-# Python for the measurement code and the tests (numpy, scipy, pytest, matplotlib).
+# Python for the measurements and tests
 venv: $(PY)
 $(PY): requirements.txt
 	$(PYTHON_SYS) -m venv build/venv
 	$(PY) -m pip install -q -r requirements.txt
 	@touch $@
 
-# Every bench once at the typical corner, without mismatch.
+# every bench once at tt, without mismatch
 typical: netlists cosim model venv layout
 	@for b in $(BENCHES); do signoff sim signoff/rx.toml $$b --corner tt --samples 0 | grep -E "^$$b tt[ :]" || exit 1; done
 	@$(MAKE) -s logic
 
-# The Icarus reset test of the logic: prints its failing checks and "failures = N".
+# reset test of the logic in Icarus
 logic:
 	@mkdir -p build/logic
 	@iverilog -g2012 -Wall -o build/logic/sar_cal_tb -s sar_cal_tb -s sar_cal_known benches/logic/sar_cal_tb.sv benches/logic/sar_cal_known.sv rtl/sar_cal.sv
@@ -68,30 +68,27 @@ test: netlists cosim model venv layout
 clean:
 	rm -rf build
 
-# The datasheet's curves (PNGs in doc/) from nominal runs: ac, psrr and noise at the five
-# corners, the other plotted benches at tt. Each caption names its run.
+# datasheet curves from nominal runs
 PLOT_RUNS := build/plots
 plots: netlists cosim model venv layout
 	signoff sim signoff/rx.toml ac psrr noise --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 4 --out $(PLOT_RUNS)/corners
 	signoff sim signoff/rx.toml ac_rload tia_loop cal pulse --corner tt --samples 0 -j 4 --out $(PLOT_RUNS)/tt
 	$(PY) doc/plots.py $(PLOT_RUNS)/corners $(PLOT_RUNS)/tt --name "make plots, $$(date +%F), at $$(git describe --always --dirty)"
 
-# The logic through the sg13g2_stdcell OpenROAD flow (bench flow), then the reset test on its
-# routed netlist (bench logic_gates). Each runs the flow afresh on one core.
+# logic through the OpenROAD flow, then the reset test on its routed netlist
+# each bench runs the whole flow afresh on one core
 .PHONY: flow
 flow: venv
 	$(PY) benches/flow.py
 	$(PY) benches/logic_gates.py
 
-# Each block's shortest bench once at the crossing corners of benches/crossings.toml (slow
-# devices with fast passives, fast devices with slow passives, fast and hot at 1.08 V),
-# outside CI. Writes doc/crossings.md; fails when a run fails.
+# shortest bench of each block at the crossing corners, outside CI
 .PHONY: crossings
 crossings: netlists venv
 	$(PY) benches/crossings.py -j 4
 
-# The drawn gain stage: Magic on the kit's device generators, then EXTBlock over each rppd
-# (Magic leaves it out of its GDS), and the picture in doc/.
+# drawn gain stage and its picture
+# Magic leaves EXTBlock off its rppd cells, so finish.py adds it over each
 LAYOUT_PY := $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 .PHONY: layout
 layout: build/layout/gain_stage.gds doc/gain_stage_layout.png
@@ -106,7 +103,7 @@ build/layout/gain_stage.gds: layout/gain_stage.tcl layout/finish.py
 doc/gain_stage_layout.png: build/layout/gain_stage.gds layout/picture.py
 	$(LAYOUT_PY) layout/picture.py $< $@ $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 
-# The comparator's offset at all five corners, 10 samples each, recorded in doc/comparator_corners.md.
+# comparator offset at the five corners, 10 samples each
 .PHONY: comparator-corners
 comparator-corners: netlists venv
 	$(PY) benches/comparator_corners.py

@@ -1,4 +1,4 @@
-* ac: transimpedance, bandwidth and peaking of the calibrated channel (rows zt, bw, peaking)
+* ac: transimpedance of the calibrated channel
 .param acsig=1 acvdd=0
 .include $ROOT/spice/rx_channel.spice
 .include $ROOT/benches/common/channel.inc
@@ -7,7 +7,7 @@ xrx vdd 0 ibias pd outp outn clk cmp_en cmp c4 c3 c2 c1 c0 half rx_channel
 set num_threads=1
 save outp outn
 .include $ROOT/benches/common/search.inc
-* 1 A of signal current: Zt is V(outp) - V(outn) itself
+* Isig carries 1 A, so V(outp) - V(outn) is Zt in ohms.
 ac dec 50 1e6 10e9
 set wr_singlescale
 set wr_vecnames

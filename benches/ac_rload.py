@@ -1,29 +1,5 @@
 #!/usr/bin/env python3
-"""ac_rload: bandwidth of the channel over that of the same channel with resistor loads
-(row bw_ratio; design review R11, R9). A command bench: signoff runs it at each corner
-and sample with SIGNOFF_HEADER (models, temperature, parameters), SIGNOFF_NETLIST (the
-leaves) and SIGNOFF_DIR (its run folder) set.
-
-1. The channel as built: calibrated by the search rule (benches/common/search.inc),
-   AC from 1 MHz to 10 GHz, and its operating point: each side's M_L and bleed currents,
-   the input pair's currents and the output DC.
-2. The reference: on each side the active-inductor branches (M_L, the triode PMOS
-   branches and the rppd across them) become one rppd from vdd to the output, and the
-   bleed an ideal current source of the operating current found in step 1 (so the
-   common-mode loop, which acts only through the bleed, is frozen); the input pair and
-   every other element are unchanged, at the same code. The rppd's length is searched
-   (bisection on log l) until |Zt(1 MHz)| equals the channel's within 0.1 dB.
-
-Both versions keep the gain stage's schematic (build/netlist/gain_stage.spice, renamed
-gain_stage_sch, with its estimated wiring), as the specification allows for this row, while
-the other cells come from SIGNOFF_NETLIST. The gain stage's devices are found by their
-schematic names: XMIN_* input pair, XML_* M_L, XMT_* triode branches, XRB_* rppd across the
-triodes, XCG_* gate capacitors, XMB_* bleed (P side drives outp, N side outn). A netlist
-without them fails the bench.
-
-Prints bw_ratio, both versions' bandwidths and |Zt(1 MHz)|, the reference rppd, and both
-versions' load currents and output DC.
-"""
+"""ac_rload: bandwidth of the channel over that of the same channel with resistor loads."""
 import os
 import pathlib
 import re
@@ -54,8 +30,11 @@ def value(log: str, name: str) -> float:
     return float(found[-1])
 
 
+# The stage's devices are found by their schematic names (XML_, XMT_, XMB_, XRB_, XCG_), so both
+# versions simulate the schematic stage even where signoff's netlist holds the extracted one.
 def reference_gain_stage(netlist: str) -> str:
-    """The gain_stage subcircuit with its loads replaced as the specification's reference."""
+    """The netlist with each side's M_L, triodes, RB and gate capacitors replaced by one rppd
+    from vdd to the output, and the bleeds by ideal current sources."""
     mt = re.search(r"^\.subckt gain_stage_sch .*?^\.ends.*?$", netlist, re.M | re.S | re.I)
     if not mt:
         sys.exit("ac_rload: no gain_stage subcircuit in the netlist")
@@ -72,7 +51,7 @@ def reference_gain_stage(netlist: str) -> str:
         sys.exit(f"ac_rload: gain_stage devices not found by name (M_L, bleed, triode: {dropped})")
     ends = kept.pop()
     kept += [
-        "* reference loads of the specification's bw_ratio (ac_rload)",
+        "* reference loads of bw_ratio",
         f"XRL_P vdd outp vss rppd w={RL_W} l={{rl_l}} m=1 b=0",
         f"XRL_N vdd outn vss rppd w={RL_W} l={{rl_l}} m=1 b=0",
         "IBL_P vdd outp DC {ibl_p}",
@@ -83,8 +62,7 @@ def reference_gain_stage(netlist: str) -> str:
 
 
 def inline(path: pathlib.Path) -> str:
-    """A deck fragment with its `.include $ROOT/...` lines replaced by the files' text,
-    as signoff inlines them for plain decks."""
+    """A deck fragment with its `.include $ROOT/...` lines read in, as signoff does for plain decks."""
     out = []
     for line in path.read_text().splitlines():
         mt = re.match(r"^\.include\s+\$ROOT/(\S+)", line, re.I)
@@ -104,8 +82,7 @@ def schematic_gain_stage() -> str:
 
 
 def bench_text() -> str:
-    """rx_channel and the bench conditions with the idle logic, as the plain decks include
-    them, with the gain stage's schematic and its estimated wiring in place of the stage."""
+    """rx_channel and channel.inc, with the stage's schematic and estimated wiring in place of the stage."""
     channel = inline(ROOT / "spice/rx_channel.spice")
     if GS_LINE not in channel:
         sys.exit("ac_rload: the gain stage instance of rx_channel_core is not as expected")
@@ -147,7 +124,7 @@ def main() -> int:
     search = (ROOT / "benches/common/search.inc").read_text()
     text = bench_text()
 
-    # 1. the channel as built
+    # the channel as built
     ai = f"""* ac_rload: the channel with its active-inductor loads
 {header}
 {netlist}
@@ -178,7 +155,7 @@ echo "ai_i_bleed_n = $&i_b_n"
     target_db = m.zt_dbohm(f, zt_ai)
     ibl_p, ibl_n = value(log1, "ai_i_bleed_p"), value(log1, "ai_i_bleed_n")
 
-    # 2. the reference, same code, its rppd length searched for equal |Zt(1 MHz)|
+    # the reference at the same code, its rppd length searched for equal |Zt(1 MHz)|
     ref_netlist = reference_gain_stage(netlist)
     ref = f"""* ac_rload: the reference with rppd loads and ideal bleed sources
 {header}

@@ -1,13 +1,12 @@
-* bias: the bias block's operating point in the calibrated channel, dark current only
-* (project rows vtune, r_triode, triode_share, iml_ratio; design review R1, R2, R13, R17)
+* bias: operating point of the bias block in the calibrated channel, dark current only
 .param acsig=0 acvdd=0
 .include $ROOT/spice/rx_channel.spice
 .include $ROOT/benches/common/channel.inc
 xrx vdd 0 ibias pd outp outn clk cmp_en cmp c4 c3 c2 c1 c0 half rx_channel
 
-* The gain stage may be the extracted one, whose devices are renumbered, so its triode
-* branch, RB and M_L are read on replicas without mismatch whose terminals copy the real
-* nodes. Sizes as in xschem/gain_stage.sch.
+* replicas of one triode branch, RB and M_L
+* The extracted gain stage renumbers its devices, so these are read on mismatch-free copies whose
+* terminals follow the real nodes. Keep their sizes equal to those in xschem/gain_stage.sch.
 Eb_outp b_outp 0 outp 0 1
 Eb_gp b_gp 0 xrx.xcore.xgs.gp 0 1
 Eb_vtune b_vtune 0 xrx.vtune 0 1
@@ -22,14 +21,14 @@ save outp outn
 .include $ROOT/benches/common/search.inc
 op
 
-* six triode branches a side, small-signal at V_DS = 0
+* AI gate resistance, six triode branches a side at V_DS = 0
 let g_tri = 6 * @n.xb_mt.nsg13_lv_pmos[gds]
 let g_rb = 1 / @n.xb_rb.nr1[r_ac]
 let r_triode = 1 / g_tri
 let r_ai = 1 / (g_tri + g_rb)
 let triode_share = g_tri / (g_tri + g_rb)
 
-* M_L against the replica it is held to (3 x MREP)
+* M_L against 3 x MREP
 let i_ml = abs(@n.xb_ml.nsg13_lv_pmos[ids])
 let i_rep = abs(@n.xrx.xcore.xbias.xmrep.nsg13_lv_pmos[ids])
 let iml_ratio = i_ml / (3 * i_rep)

@@ -1,21 +1,16 @@
-* bias_loop: phase margins of the bias block's two loops in the calibrated channel (rows cm_pm, servo_pm)
-* The common-mode loop is broken between the gain stage's sense node vcm and the bias block's
-* input vcm_in, the vtune servo between its output vtune (with the triodes, CT and the wire on
-* it) and the replica triode's gate vtune_fb; the other loop stays closed. Each series source
-* is 0 V at DC, so the operating point is the channel's. Per loop, a series voltage injection
-* and a shunt current injection (Middlebrook, Tian); the forward side's share of the injected
-* current is read through its own 0 V source, since that side is a bare gate and the return
-* side takes nearly all of it.
+* bias_loop: phase margins of the common-mode loop and the vtune servo in the calibrated channel
 .param acsig=0 acvdd=0 cmv=0 cmi=0 tnv=0 tni=0
 .include $ROOT/spice/rx_channel.spice
 .include $ROOT/benches/common/channel.inc
 
-* common-mode loop
+* common-mode loop, broken between vcm and vcm_in
+* The forward side is a bare gate and the return side takes nearly all of the injected current,
+* so the forward share is read through its own 0 V source.
 Vcmv cmx vcm DC 0 AC {cmv}
 Icmi 0 cmx DC 0 AC {cmi}
 Vcmf cmx vcm_in DC 0
 
-* vtune servo
+* vtune servo, broken between vtune and the replica triode's gate vtune_fb
 Vtnv tnx vtune DC 0 AC {tnv}
 Itni 0 tnx DC 0 AC {tni}
 Vtnf tnx vtune_fb DC 0
@@ -28,7 +23,8 @@ save outp outn vcm vcm_in vtune vtune_fb xrx.vb_bleed i(vcmv) i(vcmf) i(vtnv) i(
 set wr_singlescale
 set wr_vecnames
 
-* operating point: a railed servo shows here, and its loop then has no crossover
+* operating point
+* A railed servo shows here first, and its loop then has no crossover.
 op
 let vtune = v(vtune)
 let vcm = v(vcm)
@@ -39,6 +35,7 @@ echo "vcm = $&vcm"
 echo "vb_bleed = $&vb_bleed"
 echo "vout_cm = $&vout_cm"
 
+* common-mode loop, voltage then current injection
 alterparam cmv = 1
 reset
 ac dec 20 0.01 1e9
@@ -50,6 +47,7 @@ ac dec 20 0.01 1e9
 wrdata cmi.dat i(vcmv) i(vcmf)
 alterparam cmi = 0
 
+* vtune servo, voltage then current injection
 alterparam tnv = 1
 reset
 ac dec 20 0.01 1e9

@@ -1,11 +1,10 @@
-* cal: the calibration loop on transistors (rows offset, cal_cycles, offset_pretrim, power).
-* The channel with sar_cal through d_cosim (Verilator): 20 MHz clock with rising edges at
-* 25 ns + k x 50 ns, rst_n low at start and released at 200 ns, 1.4 us, dark current only.
-* Starts from the DC operating point.
+* cal: calibration of the channel by sar_cal through d_cosim
 .param acsig=0 acvdd=0
 .option method=gear reltol=1e-4
 .include $ROOT/spice/rx_channel.spice
 .include $ROOT/benches/common/conditions.inc
+
+* 20 MHz clock, rst_n released at 200 ns
 Vclk clk 0 PULSE(0 {vdd} 25n 100p 100p 24.9n 50n)
 Vrst rst_n 0 PWL(0 0 200n 0 200.1n {vdd})
 .include $ROOT/benches/common/sar_logic.inc

@@ -1,20 +1,5 @@
 #!/usr/bin/env python3
-"""comparator: input offset of the StrongARM comparator at the channel's output common mode
-(row cmp_sigma; design review R6, R15). A command bench: signoff runs it at each corner and
-sample with SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR set.
-
-1. The calibrated channel's operating point (search rule of benches/common/search.inc): the
-   output common mode and the output resistance (|Z| at 1 MHz into outp, cload in place).
-2. The comparator alone, each input driven at that common mode through that resistance with
-   cload at the pin, the 20 MHz clock falling at 25 ns + k x 50 ns, cmp_en high. A binary
-   search of the differential input reads the second decision of each trial, so the first
-   decision's kickback and the clocked steady state are in it.
-3. The isolation's time constant with the pair's gate capacitance on (clock held low after one
-   decision): the gate differential after a 2 mV input step, less the same run without it.
-
-Prints offset_mv (the input, V(inp) - V(inn), above which cmp is 1), vcm_v, rsrc_ohm and
-tau_iso_ns.
-"""
+"""comparator: input offset of the StrongARM comparator at the channel's output common mode."""
 from __future__ import annotations
 
 import os
@@ -40,8 +25,7 @@ class BenchError(RuntimeError):
 
 
 def trip_point(trials: list[tuple[float, int]]) -> float:
-    """The input at which the decision flips: midway between the highest input decided 0
-    and the lowest decided 1. Decisions must be monotonic in the input."""
+    """Midway between the highest input decided 0 and the lowest decided 1."""
     if not trials:
         raise m.MeasureError("no trials")
     low = [x for x, d in trials if d == 0]
@@ -126,6 +110,7 @@ echo "chan_zout = $&zout"
 """
 
 
+# Each trial reads the second decision, so that the first one's kickback is part of the offset.
 def comparator_deck(header: str, netlist: str, vcm: float, rsrc: float) -> str:
     return f"""* comparator: offset search and isolation time constant
 {header}
@@ -224,6 +209,7 @@ def main() -> int:
         raise BenchError("an isolation transient stopped short")
     tau = step_tau(ts, ys["gd"], th, yh["gd"], TAU_T0, TAU_STEP)
 
+    # offset: the V(inp) - V(inn) above which cmp is 1
     print(f"offset_mv = {1e3 * offset:.6g}")
     print(f"vcm_v = {vcm:.6g}")
     print(f"rsrc_ohm = {rsrc:.6g}")

@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
-"""The comparator bench at every corner with 10 mismatch samples each, through signoff, and
-its record in doc/comparator_corners.md (make comparator-corners)."""
+"""The comparator bench at every corner, 10 mismatch samples each, recorded in doc/comparator_corners.md."""
 from __future__ import annotations
 
 import datetime

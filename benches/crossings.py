@@ -1,16 +1,5 @@
 #!/usr/bin/env python3
-"""Each block's shortest bench, once at each crossing corner of benches/crossings.toml.
-
-Runs outside CI (`make crossings`). Every run goes through benches/blocks/run.py (the kit's
-sections of the corner, its temperature, supply and params) into build/crossings/BENCH/CORNER/,
-then through the bench's post-processing from signoff/rx.toml where it has one. The figures are
-marked against the limits of the rows that name them (signoff/rx.limits.toml and the project's
-rows in signoff/rx.toml) and written to doc/crossings.md.
-
-    build/venv/bin/python benches/crossings.py [-j N]
-
-Exits non-zero when a run fails; the table is written either way.
-"""
+"""Each block's shortest bench once at each crossing corner of benches/crossings.toml."""
 import argparse
 import concurrent.futures
 import datetime

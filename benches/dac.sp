@@ -1,5 +1,4 @@
-* dac: offset DAC step at the differential output, DNL and monotonicity over all 32 codes,
-* and the sign and size of the half step (row dac_step; design review R3, R7; second review 2)
+* dac: offset DAC transfer at the differential output, all 32 codes and the half step
 .param acsig=0 acvdd=0
 .include $ROOT/spice/rx_channel.spice
 .include $ROOT/benches/common/channel.inc
@@ -7,6 +6,8 @@ xrx vdd 0 ibias pd outp outn clk cmp_en cmp c4 c3 c2 c1 c0 half rx_channel
 .control
 set num_threads=1
 save outp outn
+
+* every code, half step off
 echo "code half vdiff" > dac.dat
 let k = 0
 while k lt 32
@@ -17,6 +18,8 @@ while k lt 32
   echo "$&k 0 $&vd" >> dac.dat
   let k = k + 1
 end
+
+* half step at code 16
 alterparam code = 16
 alterparam half = 1
 reset

@@ -1,10 +1,4 @@
-"""Measurement code of the jinpeak-rx benches.
-
-Each function turns simulated data into one figure of the specification
-(Measurement definitions), so that the definitions live in one place and are
-tested on synthetic data with known answers (tests/test_measure.py).
-Frequencies in Hz, voltages in V, currents in A, times in s, unless named.
-"""
+"""Figures of the jinpeak-rx benches from simulated data, in Hz, V, A and s unless a name says otherwise."""
 from __future__ import annotations
 
 import math
@@ -18,10 +12,9 @@ class MeasureError(ValueError):
 
 
 def read_wrdata(path) -> tuple[np.ndarray, dict[str, np.ndarray]]:
-    """Read an ngspice `wrdata` file written with wr_singlescale and wr_vecnames.
+    """The scale and the vectors of a `wrdata` file written with wr_singlescale and wr_vecnames.
 
-    Returns the scale and a dict of vectors; complex vectors (two columns of the
-    same name) come back complex.
+    A vector written as two columns of the same name comes back complex.
     """
     with open(path) as fh:
         names = fh.readline().split()
@@ -59,10 +52,7 @@ def zt_dbohm(f: np.ndarray, zt: np.ndarray, at: float = 1e6) -> float:
 
 
 def bw_hz(f: np.ndarray, zt: np.ndarray, ref: float = 1e6) -> float:
-    """Lowest frequency above `ref` where |Zt| is 3 dB below |Zt(ref)|.
-
-    The crossing is interpolated linearly in dB against log f.
-    """
+    """Lowest frequency above `ref` where |Zt| is 3 dB below |Zt(ref)|, interpolated in dB against log f."""
     mag = db(zt)
     level = _interp_log(f, mag, ref) - 3.0
     idx = np.nonzero(f > ref)[0]
@@ -100,11 +90,7 @@ def ripple_db(f: np.ndarray, vdiff: np.ndarray, vsupply: float = 1.0, at: float 
 
 
 def irn_a(f: np.ndarray, onoise: np.ndarray, zt_ref_ohm: float, f1: float = 1e6, f2: float = 2e9) -> float:
-    """sqrt(integral of onoise^2 df over f1..f2) / |Zt(1 MHz)|, onoise in V/sqrt(Hz).
-
-    The density is integrated by the trapezoid rule on the simulated points,
-    the ends interpolated in log f.
-    """
+    """Input-referred rms noise current over f1..f2, onoise in V/sqrt(Hz) and zt_ref_ohm in ohm."""
     if zt_ref_ohm <= 0:
         raise MeasureError("|Zt| must be positive")
     if f[0] > f1 * (1 + 1e-9) or f[-1] < f2 * (1 - 1e-9):
@@ -117,20 +103,16 @@ def irn_a(f: np.ndarray, onoise: np.ndarray, zt_ref_ohm: float, f1: float = 1e6,
 
 
 def loop_gain_tian(tv: np.ndarray, ti: np.ndarray) -> np.ndarray:
-    """Loop gain T from the voltage and current injection ratios (Middlebrook's combination).
+    """Loop gain from the two injection ratios, positive real at DC for negative feedback.
 
-    tv = -v(return side) / v(forward side) with a series voltage injected;
+    tv = -v(return side) / v(forward side) with a series voltage injected, and
     ti = i(into the return side) / i(into the forward side) with a shunt current injected.
-    T = (tv ti - 1) / (tv + ti + 2), positive real at DC for negative feedback.
     """
     return (tv * ti - 1.0) / (tv + ti + 2.0)
 
 
 def phase_margin_deg(f: np.ndarray, t: np.ndarray) -> float:
-    """180 + phase of T at the first frequency where |T| falls through 1 (0 dB).
-
-    The phase is unwrapped from the lowest frequency, where T is near 0 degrees.
-    """
+    """180 + phase of T where |T| first falls through 0 dB, unwrapped from the lowest frequency."""
     mag = db(t)
     if mag[0] <= 0:
         raise MeasureError("loop gain is below 0 dB at the lowest frequency")
@@ -170,14 +152,7 @@ def rising_edges(t: np.ndarray, y: np.ndarray, level: float, t0: float, t1: floa
 
 
 def cal_figures(t, vdiff, clk, rst_n, done, ivdd, vdd: float) -> dict[str, float]:
-    """The cal bench's figures from one transient (specification, Measurement definitions).
-
-    residual_mv: |Vdiff| averaged over 200 ns from 100 ns after done rises;
-    done_cycles: rising clock edges from rst_n release to done rising (inclusive);
-    pretrim_mv:  Vdiff, signed, averaged over the last 50 ns before rst_n release;
-    power_mw:    vdd x average supply current over the residual's window.
-    ivdd is the current out of the supply (positive when the channel draws power).
-    """
+    """The cal bench's figures from one transient, ivdd being positive out of the supply."""
     half = vdd / 2.0
     t_rel = first_rise(t, rst_n, half)
     t_done = first_rise(t, done, half, after=t_rel)
@@ -193,7 +168,7 @@ def cal_figures(t, vdiff, clk, rst_n, done, ivdd, vdd: float) -> dict[str, float
 
 
 def dac_figures(codes: np.ndarray, vdiff: np.ndarray) -> dict[str, float]:
-    """lsb_mv = |Vdiff(24) - Vdiff(8)| / 16; worst DNL over all codes (in LSB); monotonic 1/0."""
+    """LSB, worst DNL in LSB and monotonicity (1 or 0) of a sweep over codes 0..31."""
     codes = np.asarray(codes)
     v = np.asarray(vdiff, dtype=float)
     order = np.argsort(codes)
@@ -214,11 +189,7 @@ def dac_figures(codes: np.ndarray, vdiff: np.ndarray) -> dict[str, float]:
 
 
 def search_code(vdiff_of_code, half_lsb_on: bool = True) -> int:
-    """The calibration logic's search rule with an ideal sign decision.
-
-    vdiff_of_code(code, half) gives the DC differential output. Bits 4..0: set the
-    trial bit (with the half step while comparing), keep it when Vdiff < 0.
-    """
+    """The search rule's final code, decided ideally on vdiff_of_code(code, half), the DC Vdiff."""
     code = 0
     for bit in (16, 8, 4, 2, 1):
         trial = code | bit
@@ -228,11 +199,10 @@ def search_code(vdiff_of_code, half_lsb_on: bool = True) -> int:
 
 
 def read_noise_contributions(path) -> tuple[float, dict[str, float]]:
-    """The integrated output noise and each device's part from ngspice's `print all` of the
-    integrated noise plot (a noise analysis with a summary point).
+    """The integrated output noise and each device's part, in V rms, from `print all` of the noise plot.
 
-    Returns the total in V rms and, per device instance path (xrx.xcore.xtia.xrfm), its
-    V rms; a device's own noise sources (idid, igig, ...) are left in its total.
+    Devices are keyed by instance path (xrx.xcore.xtia.xrfm), with their own sources (idid, igig)
+    left in their totals.
     """
     total, parts = None, {}
     with open(path) as fh:
@@ -252,8 +222,7 @@ def read_noise_contributions(path) -> tuple[float, dict[str, float]]:
 
 
 def noise_shares(total: float, parts: dict[str, float], group_of) -> dict[str, float]:
-    """Per group, its percentage of the integrated output noise power; group_of(path) names
-    the group of a device. Contributions add in power."""
+    """Each group's percentage of the output noise power, group_of(path) naming a device's group."""
     shares: dict[str, float] = {}
     for path, v in parts.items():
         group = group_of(path)

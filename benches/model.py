@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
-"""model: the Verilog-A model of rx_channel fitted from this corner's block benches, and its
-bandwidth against the transistors' on the AC bench (row model_bw)."""
+"""model: the Verilog-A model of rx_channel, fitted at this corner, against the transistors on the AC bench."""
 import os
 import pathlib
 import re
@@ -33,7 +32,7 @@ def run_ngspice(deck: str, name: str, folder: pathlib.Path) -> str:
     r = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=env, capture_output=True, text=True)
     log = r.stdout + r.stderr
     (folder / f"{name}.log").write_text(log)
-    # a d_cosim or OSDI library that does not load is only a message
+    # ngspice only prints a message when a d_cosim or OSDI library does not load.
     if r.returncode != 0 or re.search(r"^\s*error|cannot open shared library|failed to load", log, re.M | re.I):
         raise BenchError(f"ngspice failed in {name} (see {folder / (name + '.log')})")
     return log
@@ -130,9 +129,11 @@ echo "idd_total = $&idd"
 
 
 def gain_stage_deck(header: str, netlist: str, tia_m: float, tia_r: float) -> str:
-    """The gain stage with the bias block and the channel's loads on its outputs, its inputs
-    at the TIAs' operating point. Only inp is driven, as in the channel, where the replica TIA
-    holds inn: the stage's common-mode response is then part of its gain."""
+    """The gain stage with the bias block and the channel's loads, its inputs at the TIAs' levels.
+
+    Only inp is driven, as in the channel, where the replica TIA holds inn, so the stage's
+    common-mode response is part of its gain.
+    """
     return f"""* model: gain stage with its bias and the channel's loads
 {header}
 .include {netlist}
@@ -170,8 +171,7 @@ def model_card(p: dict) -> str:
 
 
 def channel_bench(bench: str, header: str, cells: str, osdi: bool) -> str:
-    """A channel bench deck (benches/ac.sp, psrr.sp) with the corner's header and the given
-    cells in place of spice/rx_channel.spice."""
+    """A channel deck of benches/ with the corner's header and `cells` in place of rx_channel.spice."""
     text = (ROOT / "benches" / bench).read_text()
     include = ".include $ROOT/spice/rx_channel.spice"
     if include not in text or "\n.control\n" not in text:
@@ -191,8 +191,7 @@ def read_response(path: pathlib.Path, name: str):
 
 
 def fitted_parameters(run: pathlib.Path, header: str, netlist: pathlib.Path) -> tuple[dict, str]:
-    """This corner's block benches and the model's parameters fitted from them, with the
-    log of the TIA pair's run (its operating point and the transistors' calibrated code)."""
+    """The model's parameters fitted at this corner, and the log of the TIA pair's run."""
     # block benches
     log = run_ngspice(blocks_deck(header, netlist), "blocks", run / "blocks")
     tia_m, tia_r = value(log, "op_tia_m"), value(log, "op_tia_r")
@@ -227,6 +226,7 @@ def main() -> int:
         raise BenchError(f"{OSDI.relative_to(ROOT)} is missing or older than {VA.relative_to(ROOT)} (make model)")
 
     p, log = fitted_parameters(run, header, netlist)
+    f_sup, supply = read_response(run / "blocks/supply.dat", "vdiff")
 
     # the AC bench on both, the supply bench on the model
     card = model_card(p)

@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
-"""model_cal: sar_cal through d_cosim against the Verilog-A model, fitted from this corner's
-block benches (rows model_cal_cycles, model_cal_offset)."""
+"""model_cal: sar_cal through d_cosim calibrating the Verilog-A model fitted at this corner."""
 import os
 import pathlib
 import sys

@@ -1,5 +1,4 @@
-"""Fits of the Verilog-A model's parameters (model/rx_channel.va) to the block benches'
-simulated responses. Frequencies in Hz, voltages in V, currents in A."""
+"""Fits of the Verilog-A model's parameters to the block benches' responses, in Hz, V and A."""
 from __future__ import annotations
 
 import math
@@ -144,9 +143,10 @@ def fit_dac(codes, halves, vdiff) -> dict:
 
 
 def fit_supply(f, vdiff, chain, at: float = 100e6) -> float:
-    """a_vdd: the supply gain that enters with the signal, sized so that the model's
-    |V(outp) - V(outn)| per volt on vdd equals the transistors' at `at`. chain is the model's
-    normalised response (|chain| -> 1 at DC); the sign follows the real part there."""
+    """a_vdd, sized so that the model's Vdiff per volt on vdd equals the transistors' at `at`.
+
+    chain is the model's response normalised to 1 at DC, and the sign follows the real part there.
+    """
     f = np.asarray(f, dtype=float)
     vdiff = np.asarray(vdiff)
     chain = np.asarray(chain)

@@ -1,7 +1,5 @@
 #!/usr/bin/env python3
-"""model_sweep: the logic's self-checking bench around the model. sar_cal through d_cosim
-calibrates the model, fitted at this corner, at each offset of tests/cases/model_cal_offsets.txt,
-and every final code is checked against the search rule's."""
+"""model_sweep: sar_cal calibrating the fitted model at each offset of tests/cases/model_cal_offsets.txt."""
 import os
 import pathlib
 import sys

@@ -1,12 +1,5 @@
 #!/usr/bin/env python3
-"""Post-processing of the jinpeak-rx benches: reads what a deck wrote in its run
-folder ($SIGNOFF_DIR, else the current folder) and prints the bench's figures as
-`name = number`. The definitions are in measure.py.
-
-    python3 benches/post.py BENCH      BENCH: ac psrr noise tia_loop dac cal powerup bias_loop
-
-Exits non-zero, printing why, when a file is missing or a figure cannot be taken.
-"""
+"""Post-processing of the plain decks, printing each bench's figures as `name = number`."""
 import os
 import pathlib
 import re
@@ -42,9 +35,10 @@ def psrr() -> dict:
 
 
 def gain_stage_roles(cells: pathlib.Path) -> dict[str, str]:
-    """The gain stage's devices by role, read from the cell netlist of the run (schematic or
-    extracted, whose devices are renumbered): the AI gate resistance is every MOS whose gate
-    is vtune (the triode branches) and every rppd on an M_L gate (RB)."""
+    """The gain stage's devices by role, read by connection because an extraction renumbers them.
+
+    The AI gate resistance (ai_rg) is every MOS gated by vtune and every rppd on an M_L gate.
+    """
     text = cells.read_text().lower()
     mt = re.search(r"^\.subckt gain_stage (.*?)^\.ends", text, re.M | re.S)
     if not mt:

@@ -1,9 +1,5 @@
 #!/usr/bin/env python3
-"""Post-processing of the pulse bench: the linear output range of the channel from its
-response to a train of photocurrent pulses of rising amplitude (pulse.dat in $SIGNOFF_DIR,
-else the current folder). Prints `name = number`; exits non-zero when a figure cannot be
-taken.
-"""
+"""Post-processing of the pulse bench: the channel's linear output range."""
 from __future__ import annotations
 
 import os
@@ -45,11 +41,10 @@ class Response:
 
 
 def find_pulses(t: np.ndarray, i: np.ndarray) -> list[Pulse]:
-    """The input pulses, each a run of samples with current above 1 ppm of the largest.
+    """The input pulses, each a run of samples above 1 ppm of the largest.
 
-    start is the last sample before the run, rise and fall the half-amplitude crossings, and
-    the charge the run's integral. The current must draw out of pd (positive) and rise pulse
-    by pulse.
+    start is the last sample before the run, and rise and fall are the half-amplitude crossings.
+    The current is positive out of pd and must rise pulse by pulse.
     """
     i = np.asarray(i, dtype=float)
     top = float(np.max(i)) if i.size else 0.0
@@ -96,10 +91,7 @@ def settle_time(t: np.ndarray, y: np.ndarray, after: float, band: float) -> floa
 
 
 def responses(t: np.ndarray, vdiff: np.ndarray, pulses: list[Pulse]) -> list[Response]:
-    """Each pulse's output: baseline (mean of Vdiff over 2 ns before the pulse), peak and
-    trough from the baseline up to the next pulse, and the settling from the input's
-    falling half-amplitude point until Vdiff stays within 5 % of the peak from its baseline.
-    """
+    """Each pulse's baseline, peak, trough and settling, settling counted from the input's fall."""
     out = []
     for k, p in enumerate(pulses):
         stop = pulses[k + 1].start if k + 1 < len(pulses) else t[-1]
@@ -117,12 +109,10 @@ def responses(t: np.ndarray, vdiff: np.ndarray, pulses: list[Pulse]) -> list[Res
 
 
 def linear_range(resp: list[Response]) -> tuple[float, float, float, int]:
-    """The 1 dB compression point of the peak-to-input ratio against the small-signal ratio
-    (the mean of the two smallest pulses', which must agree within 0.2 dB).
+    """The 1 dB compression point of the peak-to-input ratio, interpolated against log amplitude.
 
-    Returns the input amplitude and the output peak there, the small-signal ratio, and the
-    index of the largest pulse inside the range. The crossing is interpolated in dB against
-    log amplitude between the last pulse within 1 dB and the first beyond it.
+    Returns the input amplitude and output peak there, the small-signal ratio (from the two
+    smallest pulses) and the index of the largest pulse inside the range.
     """
     a = np.array([r.pulse.amplitude for r in resp])
     ratio = np.array([r.ratio for r in resp])
@@ -145,11 +135,7 @@ def linear_range(resp: list[Response]) -> tuple[float, float, float, int]:
 
 
 def pulse_figures(t: np.ndarray, vdiff: np.ndarray, isig: np.ndarray) -> dict[str, float]:
-    """lin_out_mv: Vdiff peak at the 1 dB compression point; lin_in_ua and lin_charge_fc: the
-    input pulse's amplitude and charge there; zt_pulse_kohm: the small-signal peak-to-input
-    ratio; settle_ns: settling of the largest pulse inside the range; max_out_mv and
-    overload_settle_ns: peak and settling of the largest pulse of the train.
-    """
+    """The pulse bench's figures from Vdiff and the pulse current isig, positive out of pd."""
     if not (np.all(np.isfinite(vdiff)) and np.all(np.isfinite(isig)) and np.all(np.diff(t) > 0)):
         raise m.MeasureError("pulse.dat holds a value that is not a number, or time that does not advance")
     resp = responses(t, vdiff, find_pulses(t, isig))

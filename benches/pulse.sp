@@ -1,13 +1,13 @@
-* pulse: linear output range of the calibrated channel, from a sweep of photocurrent pulses
+* pulse: linear output range of the calibrated channel
 .param acsig=0 acvdd=0
 .option method=gear reltol=1e-4
 .include $ROOT/spice/rx_channel.spice
 .include $ROOT/benches/common/channel.inc
 xrx vdd 0 ibias pd outp outn clk cmp_en cmp c4 c3 c2 c1 c0 half rx_channel
 
-* the pulses sit beside Isig and draw current out of pd through Vpulse, which reads it.
-* each is 1 ns flat with 100 ps edges; they are 20 ns apart (the channel settles in a few ns)
-* and rise in 4 dB steps, 2 dB from 16 to 100 uA where the output compresses.
+* photocurrent pulses out of pd, read through Vpulse
+* Steps are 4 dB, and 2 dB from 16 to 100 uA where the output compresses. The channel settles in
+* a few ns, well inside the 20 ns between pulses.
 Vpulse pd pulse_in DC 0
 Ipulse pulse_in 0 PWL(
 + 0 0

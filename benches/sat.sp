@@ -1,7 +1,4 @@
 * sat: saturation margins at the calibrated code, dark current only
-* margin_mv: min over the gain stage's input pair of V_DS - V_DSAT (row sat), V_DSAT being
-* the model's own saturation voltage (PSP's vdss) at that bias. headroom_mv: the same over
-* every signal-path device of the TIA pair and the gain stage, each printed beside it.
 .param acsig=0 acvdd=0
 .include $ROOT/spice/rx_channel.spice
 .include $ROOT/benches/common/channel.inc
@@ -11,9 +8,10 @@
 .include $ROOT/build/netlist/strongarm.spice
 xrx vdd 0 ibias pd outp outn clk cmp_en cmp c4 c3 c2 c1 c0 half rx_channel
 
-* The gain stage may be the extracted one, whose devices are split into fingers and
-* renumbered, so each of its devices is measured on a replica without mismatch whose
-* terminals copy the real one's node voltages. Sizes as in xschem/gain_stage.sch.
+* replicas of the gain stage's devices
+* The extracted gain stage splits its devices into fingers and renumbers them, so each is read on
+* a mismatch-free copy whose terminals follow the real nodes. Keep their sizes equal to those in
+* xschem/gain_stage.sch.
 Ec_outn c_outn 0 outn 0 1
 Ec_outp c_outp 0 outp 0 1
 Ec_inp c_inp 0 xrx.xcore.tia_m 0 1
@@ -34,6 +32,7 @@ set num_threads=1
 save outp outn
 .include $ROOT/benches/common/search.inc
 op
+* V_DS - V_DSAT in mV, with PSP's own vdss as V_DSAT
 
 * gain stage: input pair, loads, bleeds
 let min_p = 1000 * (@n.xr_min_p.nsg13_lv_nmos[vds] - @n.xr_min_p.nsg13_lv_nmos[vdss])
@@ -51,6 +50,7 @@ let m1r = 1000 * (@n.xrx.xcore.xtia.xm1r.nsg13_lv_nmos[vds] - @n.xrx.xcore.xtia.
 let m2r = 1000 * (@n.xrx.xcore.xtia.xm2r.nsg13_lv_nmos[vds] - @n.xrx.xcore.xtia.xm2r.nsg13_lv_nmos[vdss])
 let m3r = 1000 * (@n.xrx.xcore.xtia.xm3r.nsg13_lv_pmos[vds] - @n.xrx.xcore.xtia.xm3r.nsg13_lv_pmos[vdss])
 
+* margin over the input pair, headroom over every device
 let margin = min_p
 if min_n < margin
   let margin = min_n

@@ -1,11 +1,9 @@
-* tia_loop: phase margin of the main TIA's loop (row tia_pm), design review R4.
-* The loop is broken between the feedback resistor's end fb_m and the input pd, with the
-* photodiode and the gain stage's input as loads and the DC operating point kept (the series
-* source is 0 V at DC). Two AC runs: a series voltage injection (mode 0) and a shunt current
-* injection into pd (mode 1); the post-processing combines them (Middlebrook, Tian).
+* tia_loop: phase margin of the main TIA's loop
 .param acsig=0 acvdd=0 mode=0
 .include $ROOT/spice/rx_channel.spice
 .include $ROOT/benches/common/channel.inc
+
+* loop broken between fb_m and pd, voltage (mode 0) or current (mode 1) injected
 Vinj pd fb DC 0 AC {1-mode}
 Iinj 0 pd DC 0 AC {mode}
 xrx vdd 0 ibias pd fb vcm vcm vtune vtune outp outn clk cmp_en cmp c4 c3 c2 c1 c0 half rx_channel_core
@@ -15,8 +13,12 @@ save outp outn pd fb i(vinj)
 .include $ROOT/benches/common/search.inc
 set wr_singlescale
 set wr_vecnames
+
+* voltage injection
 ac dec 50 1e6 20e9
 wrdata tv.dat v(fb) v(pd)
+
+* current injection
 alterparam mode = 1
 reset
 ac dec 50 1e6 20e9

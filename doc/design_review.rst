@@ -56,7 +56,7 @@ the bench, run or test that covers it. Benches are those of ``signoff/rx.toml`` 
      - The end codes drive the load out of its linear range.
      - low
      - The step is taken over codes 8 to 24; DNL over all codes printed.
-     - ``dac``; the linear range from a pulse sweep is not built (pending ``linear_range``)
+     - ``dac``; ``pulse`` (linear_range, the datasheet's linear output range)
    * - R8
      - Supply rejection rested on matching the untrimmed bench lacked.
      - high
@@ -87,7 +87,8 @@ the bench, run or test that covers it. Benches are those of ``signoff/rx.toml`` 
      - The half step's direction was unstated.
      - medium
      - half = 1 moves Vdiff down by 1/2 LSB in the DAC, the logic and the search rule.
-     - ``dac`` (dac_half); ``logic``; ``tests/test_measure.py``; the model's part is pending
+     - ``dac`` (dac_half); ``logic``; ``tests/test_measure.py``; ``model`` (its fitted half
+       step); ``model_sweep``; planted fault dac_half_cell_length
    * - R12
      - Bandwidth bought with noise (3-4x the specified bandwidth, noise 257-304 nA).
      - high
@@ -137,8 +138,9 @@ the bench, run or test that covers it. Benches are those of ``signoff/rx.toml`` 
      - medium
      - The gate capacitance is mostly M_L's own and a matched cap_cmim; the balance is struck
        on the extracted stage. The 5 fF wiring budget on each M_L gate is missed (~23 fF),
-       pending ``ml_gate_wiring`` (failure F16).
-     - ``ac`` on the extracted stage, 10 samples a corner
+       pending ``ml_gate_wiring`` (failure F16). The model carries the TIA's own two poles
+       beside the AI's pole pair and zero.
+     - ``ac`` on the extracted stage, 10 samples a corner; ``model`` (model_bw) at every corner
    * - R21
      - The DAC step leaves its window at the crossings.
      - medium

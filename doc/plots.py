@@ -1,20 +1,5 @@
 #!/usr/bin/env python3
-"""The datasheet's curves, from the data files that signoff leaves in its run folders
-(RUN/spec/BENCH/CORNER/, the corner's nominal run, never a mismatch sample).
-
-    python doc/plots.py RUN [RUN ...] [--name "what made the runs"] [--out doc]
-
-A bench and corner is read from the first RUN that holds it. Writes small PNGs, each
-captioned with the folder, the netlists and the name of the run that made its data:
-  zt_tt.png          |Zt| at tt, active-inductor and resistor loads (ac, ac_rload)
-  zt_corners.png     |Zt| at the five corners (ac)
-  ripple_corners.png differential output ripple over supply ripple (psrr)
-  noise_corners.png  input-referred noise density, output density over |Zt(f)| (noise, ac)
-  tia_loop_tt.png    Bode plot of the main TIA's loop gain, phase margin marked (tia_loop)
-  cal_tt.png         the calibration transient (cal)
-  pulse_tt.png       the pulse sweep and its linear output range (pulse)
-Fails, writing nothing, when a run or a data file is missing or a figure cannot be taken.
-"""
+"""The datasheet's curves, from the data files of signoff's nominal runs."""
 import argparse
 import pathlib
 import sys

@@ -6,7 +6,8 @@ export VERILOG_FILES = $(SAR_FLOW_DIR)/../rtl/sar_cal.sv
 export SDC_FILE = $(SAR_FLOW_DIR)/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 
-# Both corners repaired. The hold margin covers the wider capacitance spread of the flow bench.
+# both corners repaired
+# the hold margin covers the wider capacitance spread of the flow bench
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
@@ -17,7 +18,7 @@ export CORE_UTILIZATION = 35
 export CORE_ASPECT_RATIO = 1
 export PLACE_DENSITY = 0.6
 
-# The Liberty fanout limit of 8 binds the clock tree too.
+# the Liberty fanout limit of 8 binds the clock tree too
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 
@@ -25,6 +26,6 @@ export CTS_BUF_DISTANCE = 100
 export MAKE_TRACKS = $(SAR_FLOW_DIR)/make_tracks.tcl
 export FASTROUTE_TCL = $(SAR_FLOW_DIR)/fastroute.tcl
 
-# Filler without decap cells, placed ahead of detailed routing so that the router sees it.
+# filler without decap cells, placed ahead of detailed routing so that the router sees it
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 export PRE_DETAIL_ROUTE_TCL = $(SAR_FLOW_DIR)/fill.tcl

@@ -14,12 +14,12 @@ set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load 0.010 [all_outputs]
 set_max_fanout 8 [current_design]
 
-# The comparator's latch resolves after the falling clock edge and holds until the next one.
+# the comparator's latch resolves after the falling clock edge and holds until the next one
 set_input_delay -clock clk -clock_fall -max 5.0 [get_ports cmp]
 set_input_delay -clock clk -clock_fall -min 0.5 [get_ports cmp]
 
-# rst_n is asynchronous and only reaches the synchroniser's reset pins: its release keeps a
-# bound of one period, and it has no hold check.
+# rst_n is asynchronous and reaches only the synchroniser's reset pins, so its release is
+# bounded by one period and has no hold check
 set_input_delay -clock clk 0.0 [get_ports rst_n]
 set_max_delay $clk_period -ignore_clock_latency -from [get_ports rst_n]
 set_false_path -hold -from [get_ports rst_n]

@@ -1,5 +1,4 @@
-"""Prints the wiring capacitance on nets of an extracted netlist, total and by the net at the
-other end: python3 layout/caps.py build/extracted/gain_stage.spice outp outn gn gp"""
+"""Wiring capacitance of nets in an extracted netlist, in total and by the net at the other end."""
 
 import re
 import sys

@@ -1,6 +1,3 @@
-# Magic batch script: draws gain_stage from the kit's device generators and writes
-# build/layout/gain_stage_magic.gds, which layout/finish.py completes.
-
 # sizes as in xschem/gain_stage.sch: total width and length in um, fingers
 set in_pair {w 10 l 0.25 ng 2}
 set load    {w 240 l 0.3 ng 24}
@@ -92,7 +89,7 @@ proc place {def inst x y {orient 0}} {
     return [box values]
 }
 
-# MOS generator geometry with the guard ring off: the poly is centred on the origin and
+# mos generator geometry with the guard ring off: the poly is centred on the origin and
 # the diffusion moves 0.095 um away from a single row of gate contacts
 proc finger_pitch {l} {expr {$l + 0.38}}
 proc core_width {l nf} {expr {$nf * [finger_pitch $l] + 0.30}}
@@ -162,9 +159,9 @@ proc finger_owner {strips i} {
     return [expr {$left eq "S" ? [lindex $strips [expr {$i + 1}]] : $left}]
 }
 
-# One common-centroid row at (x, y): a pair sharing its source, a dummy at each end.
-# Tracks: A above the contacts, S through them, B below. Gates on one side (1 above,
-# -1 below): split (A there, B opposite), stacked (both, B on the outer bar) or common.
+# common-centroid row at (x, y), a pair sharing its source with a dummy at each end
+# tracks A above the contacts, S through them and B below; gates on one side (1 above, -1
+# below), split (A there, B opposite), stacked (both, B on the outer bar) or common
 proc pair_row {name kind size x y gates side} {
     global bar_gap
     dict with ::rows $name {}
@@ -283,9 +280,7 @@ proc tap {kind x1 y1 x2 y2} {
     }
 }
 
-# One triode branch in its own well, its tap on the outer side: sources and tap on the
-# output track through the contacts, the drain up to a gate bar in metal 3, the gates
-# down to the vtune bar. Returns the drain's x.
+# one triode branch in its own well, tap outside; returns the drain's x
 proc triode {name side inner y bar_y} {
     global triode
     dict with ::rows triode {}
@@ -337,9 +332,9 @@ proc busy {taken t lo hi} {
     return 0
 }
 
-# ---- floorplan, bottom up: RS array, input pair, triode branches with the RB pair
-# between them, gate bars, then loads and bleeds in one well with the gate capacitors
-# over the loads; vss rail below, vdd rail above ----
+# floorplan, bottom up: RS array, input pair, triode branches with the RB pair between
+# them, gate bars, then loads and bleeds in one well with the gate capacitors over the
+# loads; vss rail below, vdd rail above
 set in_wf [expr {[dict get $in_pair w] / double([dict get $in_pair ng])}]
 set load_wf [expr {[dict get $load w] / double([dict get $load ng])}]
 set bleed_wf [expr {[dict get $bleed w] / double([dict get $bleed ng])}]
@@ -368,7 +363,7 @@ set y_vdd [expr {$y_bleed + $bleed_wf / 2.0 + 0.29 + 0.65}]
 set nwell_bottom [expr {$y_load - $load_wf / 2.0 - 0.31}]
 set nwell_top [expr {$y_vdd + 0.15 + 0.24}]
 
-# ---- input pair: MIN_P drains outn (A), MIN_N drains outp (B); substrate stripes beside ----
+# input pair, MIN_P (A) drains outn and MIN_N (B) outp
 set row_in [pair_row in_pair sg13_lv_nmos $in_pair 0 $y_in split 1]
 foreach side {-1 1} {
     tap ps [expr {$side * $x_ptap - 0.15}] [expr {$y_in - $in_wf / 2.0 - 0.6}] \
@@ -380,7 +375,7 @@ bar [dict get $row_in bar_b]
 label_at inp m2 [lindex [dict get $row_in bar_a] 1] [lindex [dict get $row_in bar_a] 0]
 label_at inn m2 [lindex [dict get $row_in bar_b] 1] [lindex [dict get $row_in bar_b] 0]
 
-# ---- loads (ML_N gate gn on A, ML_P gate gp on B, bars below) and bleeds (bar above) ----
+# loads and bleeds
 set row_load [pair_row load sg13_lv_pmos $load 0 $y_load stacked -1]
 set row_bleed [pair_row bleed sg13_lv_pmos $bleed 0 $y_bleed common 1]
 rect nwell [expr {-$well_half}] $nwell_bottom $well_half $nwell_top
@@ -392,7 +387,7 @@ tap ns [expr {-$x_ring - 0.15}] [expr {$y_vdd - 0.15}] [expr {$x_ring + 0.15}] [
 bar [dict get $row_bleed bar_a]
 label_at vb_bleed m2 [lindex [dict get $row_bleed bar_a] 1] [lindex [dict get $row_bleed bar_a] 0]
 
-# ---- triode branches: one well each, tied to its source (the output) ----
+# triode branches
 set drains {N {} P {}}
 foreach side {-1 1} branch {N P} spec [list [dict get $row_load bar_a] [dict get $row_load bar_b]] {
     for {set i 0} {$i < $triodes} {incr i} {
@@ -407,8 +402,8 @@ foreach side {-1 1} branch {N P} spec [list [dict get $row_load bar_a] [dict get
 hline m2 [expr {-$tri_outer + 0.5}] [expr {$tri_outer - 0.5}] $y_vtune
 label_at vtune m2 [expr {-$tri_outer + 0.6}] $y_vtune
 
-# ---- RB pair between the branches, lying along x: RB_N from outn (left) to gn (right),
-# RB_P from gp (left) to outp (right), a dummy below and above ----
+# RB pair between the branches, lying along x: RB_N from outn (left) to gn (right), RB_P
+# from gp (left) to outp (right), a dummy below and above
 set rb_pitch [rppd_pitch $rb]
 set y_rb0 [expr {$y_tri - 1.5 * $rb_pitch + 0.3}]
 foreach slot {0 1 2 3} name {RB_dummy_bottom RB_N RB_P RB_dummy_top} {
@@ -434,8 +429,8 @@ foreach slot {0 3} {
 vline m4 0 [expr {$y_in - 0.19}] [expr {$y_rb0 + 3 * $rb_pitch + 0.19}]
 stack 2 4 0 $y_in
 
-# ---- gate capacitors over the loads, top plates dropped onto the gate bars, bottom
-# plates onto the loads' source track ----
+# gate capacitors over the loads, top plates dropped onto the gate bars, bottom plates
+# onto the loads' source track
 set cg_def [generate cap_cmim [list w [dict get $cg w] l [dict get $cg l] doports 0]]
 set probe [place $cg_def probe 0 0]
 set plate [expr {[lindex $probe 2] - [lindex $probe 0]}]
@@ -451,7 +446,7 @@ foreach side {-1 1} name {CG_N CG_P} spec [list [dict get $row_load bar_a] [dict
     stack 2 5 $x $y_load
 }
 
-# ---- RS: equal segments in series, interleaved ABBA, a dummy at each end ----
+# RS: equal segments in series, interleaved ABBA, a dummy at each end
 set rs_head [rppd_head $rs_seg]
 set order D
 for {set i 0} {$i < 2 * $rs_segments} {incr i} {lappend order [lindex {A B B A} [expr {$i % 4}]]}
@@ -509,7 +504,7 @@ foreach end $vcm_ends {
 hline m4 [expr {-$rs_head - 0.15}] [expr {$rs_head + 0.15}] $y_vcm
 label_at vcm m4 0 $y_vcm
 
-# ---- drain tracks, output trunks in metal 3 ----
+# drain tracks, output trunks in metal 3
 set x_out [expr {max($tri_outer, $rs_reach, $well_half) + 1.0}]
 row_tracks $row_in $x_trunk $x_out
 row_tracks $row_load $x_trunk $x_ring
@@ -520,7 +515,7 @@ foreach side {-1 1} name {outn outp} net {A B} {
     label_at $name m3 [expr {$side * $x_trunk}] $y_tri
 }
 
-# ---- substrate ring and vss rail; the input pair's source track to both ----
+# substrate ring and vss rail, the input pair's source track to both
 set y_bot [expr {$y_vcm - 1.6}]
 set y_top [expr {$y_vdd + 1.8}]
 foreach {x1 y1 x2 y2} [list -$x_out $y_bot -$x_out $y_top $x_out $y_bot $x_out $y_top \
@@ -541,7 +536,7 @@ foreach slot [lsearch -all $order D] {
     foreach side {-1 1} {hline m1 [expr {$side * $rs_head}] [expr {$side * ($x_out + 0.15)}] $y 0.13}
 }
 
-# ---- vdd rail over the well's top tap, straps down its sides to the source tracks ----
+# vdd rail over the well's top tap, straps down its sides to the source tracks
 hline m3 [expr {-$x_out - 0.3}] [expr {$x_out + 0.3}] $y_vdd 1.0
 for {set x [expr {-$x_ring + 1.0}]} {$x < $x_ring} {set x [expr {$x + 4.0}]} {stack 1 3 $x $y_vdd}
 foreach side {-1 1} {

@@ -5,8 +5,7 @@ module rx_channel_va(vdd, vss, ibias, pd, outp, outn, clk, cmp_en, cmp, code4, c
     inout vdd, vss, ibias, pd, outp, outn, clk, cmp_en, cmp, code4, code3, code2, code1, code0, half;
     electrical vdd, vss, ibias, pd, outp, outn, clk, cmp_en, cmp, code4, code3, code2, code1, code0, half;
 
-    // tia_in, tia_out: the TIA's two poles; ai, ai_rate: the gain stage's pole pair and the
-    // rate that its active inductor's zero adds back; decision: the comparator's lag
+    // states of the poles and of the comparator's lag
     electrical tia_in, tia_out, ai, ai_rate, decision;
 
     // defaults: the typical corner's fit

@@ -1,24 +1,22 @@
-* wire_loads: estimated wiring capacitance of rx_channel's nets, one capacitor to vss a net.
-*
-* Floorplan (um, lower-left origin). Block outlines come from each leaf's device area, with
-* MOS and rppd areas tripled for wells, ties and local wiring and cap_cmim given a 1.2 um border.
+* wire_loads: estimated wiring capacitance of rx_channel's nets, one capacitor to vss a net
+
+* floorplan (um, lower-left origin)
 *   tia_pair    40 x 27    at x   5..45,  y 170..197
 *   offset_dac  35 x 25    at x   5..40,  y 135..160
 *   gain_stage  60 x 45    at x  55..115, y 155..200
 *   strongarm   40 x 35    at x 125..165, y 160..195
-*   bias       190 x 125   at x   0..190, y   0..125, its two 90 x 90 um integrator
-*                          capacitors low, mirrors at x 0..60, common-mode loop at
-*                          x 60..120 and servo at x 120..190 along its top edge
-* Pins: pd on the left edge at y 185, code and half on the left edge beside the DAC, outp
-* and outn on the right edge (x 190), clk, cmp_en and cmp on the top edge above strongarm.
-* Lengths are Manhattan from port to port, plus the run inside the other block to its
-* devices.
-*
-* Every line is taken as minimum-width Metal2 over substrate, 73 aF/um: 0.20 um wide
-* (WMIN of Metal2 and Metal3 in the kit's sg13g2_typ.itf) at 18.18 aF/um2 of area and two
-* edges of 34.80 aF/um fringe (the kit's Magic extraction rules, nominal). Metal3 gives
-* 65 aF/um. Coupling to neighbouring lines is left out.
+*   bias       190 x 125   at x   0..190, y   0..125
+* outlines are device areas, with MOS and rppd tripled for wells, ties and local wiring and
+* cap_cmim given a 1.2 um border
+* in bias the two 90 x 90 um integrator capacitors lie low, with the mirrors at x 0..60, the
+* common-mode loop at x 60..120 and the servo at x 120..190 along its top edge
+* pd, code and half enter on the left edge, outp and outn on the right (x 190), clk, cmp_en and
+* cmp on the top edge above strongarm
 
+* runs are Manhattan from port to port, plus their way to the devices inside the other block
+* every run is minimum-width Metal2 over substrate at 73 aF/um: 0.20 um wide (WMIN in
+* sg13g2_typ.itf) at 18.18 aF/um2 and 34.80 aF/um of fringe on each edge, Magic's nominal rules
+* Metal3 would give 65 aF/um; coupling to neighbouring lines is left out
 .subckt wire_loads pd fb_m in_r tia_m tia_r outp outn vcm vtune vb_bleed vbp_tia vb_dac code4 code3 code2 code1 code0 half clk cmp_en cmp vss
 Cpd       pd       vss 2.6f  $ 35 um: pd pin to the main TIA input 10, DAC idac_m up to it 25
 Cfb_m     fb_m     vss 0.7f  $ 10 um: RF end to the main TIA input inside tia_pair
@@ -43,7 +41,7 @@ Ccmp_en   cmp_en   vss 2.2f  $ 30 um: as clk
 Ccmp      cmp      vss 2.2f  $ 30 um: output buffer to the top-edge pin
 .ends wire_loads
 
-* inside the gain stage, from its ports to its devices, both sides common-centroid
+* inside the gain stage, for benches that keep its schematic
 .subckt wire_loads_gain_stage tia_m tia_r outp outn vcm vtune vb_bleed vss
 Cgs_inp      tia_m    vss 2.2f  $ 30 um: inp to the interleaved MIN_P gates
 Cgs_inn      tia_r    vss 2.2f  $ 30 um: as inp
@@ -54,12 +52,10 @@ Cgs_vtune    vtune    vss 4.4f  $ 60 um: gates of the triode branches of both si
 Cgs_vb_bleed vb_bleed vss 2.2f  $ 30 um: gates of both bleeds
 .ends wire_loads_gain_stage
 
-* The n-wells of the six triode branches a side, each tied to its output, to the substrate.
-* Neither the MOS model (its bulk is the well) nor the layout extraction carries this junction,
-* so it stays on the outputs on schematics and on the extracted stage alike. 49 fF a side:
-* 111.6 um2 and 113 um of well edge a side as drawn, at the kit's NWell-to-substrate junction
-* data (the ddnwpsub diode of its diode models, the nearest structure it has) at 0.6 V.
+* triode wells to the substrate
+* neither the MOS model, whose bulk is the well, nor Magic's extraction carries this junction,
+* so it stays on the outputs on schematics and on the extracted stage alike
 .subckt triode_wells outp outn vss
-Cwell_p outp vss 49f
-Cwell_n outn vss 49f
+Cwell_p outp vss 49f  $ six wells of 111.6 um2 and 113 um edge, ddnwpsub (the nearest junction) at 0.6 V
+Cwell_n outn vss 49f  $ as Cwell_p
 .ends triode_wells

@@ -145,7 +145,7 @@ def test_search_rule_ends_within_half_lsb(v16):
 
 
 def test_search_rule_half_sign_case():
-    # Vdiff = -2 mV at code 16: code 16 is right (the second review's case 2)
+    # Vdiff = -2 mV at code 16: code 16 is right
     assert m.search_code(vdiff_model(-0.002)) == 16
 
 

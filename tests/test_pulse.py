@@ -18,9 +18,11 @@ OFFSET = -1.2e-3
 
 
 def train(amps, zt=ZT, tau=TAU, limit=None, offset=OFFSET):
-    """Trapezoid pulses as the deck draws them, and a Vdiff whose response to each is zt times
-    the amplitude times a shape of peak 1: a first-order rise over the 1.1 ns between the
-    input's half-amplitude points, then an exponential decay; limit soft-clips it by tanh."""
+    """Trapezoid pulses as the deck draws them, and a Vdiff of peak zt times each amplitude.
+
+    Each response rises first-order over the 1.1 ns between the input's half-amplitude points and
+    then decays exponentially; limit soft-clips it by tanh.
+    """
     t = np.arange(0, (len(amps) + 1) * SLOT + DT / 2, DT)
     i = np.zeros_like(t)
     y = np.zeros_like(t)

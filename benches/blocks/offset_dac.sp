@@ -1,12 +1,7 @@
-offset_dac block bench: DC transfer over the 32 codes, half step, 15->16 settling
-* Bench elements only outside the leaf: vb_dac comes from an ideal 8 uA into 8 diode-connected
-* DAC units (bias's reference at its contract size); idac_m and idac_r are held at 0.6 V (the TIA
-* inputs at tt) by ideal sources whose currents are the DAC's outputs.
-* Prints: lsb_ua, dnl_max_lsb, monotonic, half_ua, i_total_ua, settle_ns, and the unit headroom:
-* the smallest V_SD and V_SD - V_DSAT (PSP vdss) over one unit of each group at code 16, at 0.6 V
-* and with both outputs at 0.5 V (the ss_cold TIA input), and the code-16 output shift 0.6 -> 0.5 V.
+offset_dac block bench: DC transfer over the 32 codes, half step, 15 -> 16 settling
 
 Vdd vdd 0 {vdd}
+* vb_dac from 8 uA into 8 diode-connected units, the bias block's reference at its contract size
 Iref vb_dac 0 8u
 XB1 vb_dac vb_dac vdd vdd sg13_lv_pmos w=1u l=4u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XB2 vb_dac vb_dac vdd vdd sg13_lv_pmos w=1u l=4u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -17,6 +12,7 @@ XB6 vb_dac vb_dac vdd vdd sg13_lv_pmos w=1u l=4u ng=1 m=1 as=0.34p ad=0.34p ps=2
 XB7 vb_dac vb_dac vdd vdd sg13_lv_pmos w=1u l=4u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XB8 vb_dac vb_dac vdd vdd sg13_lv_pmos w=1u l=4u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
+* outputs held at 0.6 V, the TIA inputs at tt, by sources that read the currents
 Vm idac_m 0 {vout}
 Vr idac_r 0 {vout}
 .param vout=0.6
@@ -47,6 +43,8 @@ let mar5 = 0
 let ddv05 = 0
 let vout0 = 1.0 * @vm[dc]
 let settle = 0
+
+* every code, with the headroom of one unit of each group at code 16
 let c = 0
 while c lt 32
   let b4 = vh * (floor(c/16) - 2*floor(c/32))
@@ -120,7 +118,7 @@ while c lt 32
   destroy op1
   let c = c + 1
 end
-* half: code 16 with half = 1
+* half step at code 16
 alter @v4[dc] = $&vh
 alter @v3[dc] = 0
 alter @v2[dc] = 0
@@ -131,7 +129,7 @@ op
 let const.dv16h = 1e6 * (i(vr) - i(vm))
 destroy op1
 alter @vh[dc] = 0
-* unit headroom with the outputs at 0.5 V (the TIA inputs at ss_cold), code 16
+* unit headroom and output shift at code 16 with the outputs at 0.5 V, the TIA inputs at ss_cold
 alter @vm[dc] = 0.5
 alter @vr[dc] = 0.5
 alter @v4[dc] = $&vh
@@ -169,6 +167,7 @@ alter @vm[dc] = $&vout0
 alter @vr[dc] = $&vout0
 setplot const
 
+* lsb, dnl, monotonicity, half step, total current
 let lsb = (dv[24] - dv[8]) / 16 / 2
 let step = vector(31)
 let k = 0
@@ -185,8 +184,9 @@ end
 let half_ua = (dv16h - dv[16]) / 2
 let itot = maximum(it) - minimum(it)
 
-* settling of I(idac_r)-I(idac_m) after the 15 -> 16 step at 10 ns (the transient's operating
-* point takes the dc values: set them to code 15, the PWL's start)
+* settling of I(idac_r) - I(idac_m) after the 15 -> 16 step at 10 ns
+* The transient's operating point takes the dc values, so they are set to code 15, where the
+* PWL starts.
 alter @v4[dc] = 0
 alter @v3[dc] = $&vh
 alter @v2[dc] = $&vh
@@ -200,6 +200,7 @@ let tlast = maximum(bad * time)
 let const.settle = (tlast - 10.05e-9) * 1e9
 setplot const
 
+* table and figures
 echo "* code  Idiff_uA  Itotal_uA"
 let c = 0
 while c lt 32

@@ -1,22 +1,5 @@
 #!/usr/bin/env python3
-"""Run one deck at one corner, outside signoff.
-
-Block decks (benches/blocks/*.sp) are the designers' own benches for one leaf; the channel
-decks (benches/*.sp) run here too, at corners that signoff does not hold. The runner writes
-the same kind of header that signoff writes for its runs (the kit's model sections of the
-corner, .temp, .param vdd and the corner's params), reads in the deck's `.include $ROOT/...`
-files, includes the netlists in build/netlist of the leaves it instantiates, and runs ngspice
-once, single-threaded, in build/blocks/DECK_CORNER[_sSEED]/ (or --out).
-
-Corners are those of signoff/rx.limits.toml and the crossings of benches/crossings.toml.
-
-    python3 benches/blocks/run.py benches/blocks/tia_pair.sp --corner tt
-    python3 benches/blocks/run.py benches/blocks/tia_pair.sp --corner ss_cold --seed 3
-    python3 benches/blocks/run.py benches/ac.sp --corner ff_cold_wcs --out build/crossings/ac
-
---seed N selects the kit's mismatch sections with .option seed=N.
-It exits non-zero when ngspice does.
-"""
+"""Run one deck at one corner outside signoff, with a header like signoff's."""
 import argparse
 import os
 import pathlib
@@ -63,8 +46,7 @@ def header(corner: dict, seed: int | None) -> str:
 
 
 def inline(text: str, seen: tuple = ()) -> str:
-    """The text with $ROOT replaced and each `.include` of a project file read in, as
-    signoff reads them for plain decks."""
+    """The text with $ROOT expanded and project includes read in, as signoff does for plain decks."""
     out = []
     for line in text.replace("$ROOT", str(ROOT)).splitlines():
         mt = re.match(r"^\.include\s+['\"]?(\S+?)['\"]?\s*$", line, re.I)
@@ -106,6 +88,9 @@ def main() -> int:
     (run / "run.log").write_text(r.stdout + r.stderr)
     sys.stdout.write(r.stdout)
     sys.stderr.write(r.stderr[-4000:])
+    # ngspice exits 0 after an error inside .control
+    if r.returncode == 0 and re.search(r"^\s*error", r.stdout + r.stderr, re.M | re.I):
+        return 1
     return r.returncode
 
 

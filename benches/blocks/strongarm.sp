@@ -1,24 +1,17 @@
 strongarm block bench: decision time, +/-1 mV decisions, kickback, supply current
-* Bench elements outside the leaf: each input is driven from an ideal source through 1 kOhm with
-* 250 fF at the pin (the channel output and its sampler load); CM 0.6 V; 20 MHz clock 0/vdd, 100 ps
-* edges, high first (reset), falling at 25 ns + k*50 ns; cmp_en = 1.
-* Part A: differential input alternating +1 mV, -1 mV, ... (changed at 30 ns + k*50 ns, i.e. after
-*   each decision, 45 ns before the next), 8 decisions: ok, t_decide_ns, kickback_mv, i_avg_ua.
-* Part B: one +1 mV decision, then cmp_en = 0 from 40 ns with the clock and the input running:
-*   i_idle_ua and idle_hold_ok (cmp holds its 1).
-* The input offset and the isolation's time constant, at the channel's output common mode, are
-* the comparator bench's (benches/comparator.py).
-* With --seed N, ok = 0 only says that the sample's |offset| exceeds the 1 mV test input, and
-* t_decide_ns is then not a decision time.
 
 Vdd vdd 0 {vdd}
+* 20 MHz clock, high (reset) first, falling at 25 ns + k x 50 ns
 Vclk clk 0 pulse({vdd} 0 25n 100p 100p 24.9n 50n)
-* cmp_en = vdd - gain * v(ens): gain 0 holds it at vdd (parts A, C); part B sets gain 1 so
-* cmp_en falls at 40 ns, after one decision
+* cmp_en = vdd + gain x v(ens): gain 0 holds it high, and part B sets gain -1 so that cmp_en
+* falls at 40 ns, after one decision
 Vens ens 0 pwl(0 0 40n 0 40.1n {vdd})
 Een cmp_en vdd ens 0 0
 .param vcm=0.6
 
+* inputs alternating +/-1 mV, each changed 5 ns after a decision
+* Each pin is driven through 1 kOhm and loaded by 250 fF, as by the channel's output and its
+* sampler.
 Vcm cm 0 {vcm}
 Vd dp 0 pwl(0 0.5m 30n 0.5m 30.1n -0.5m 80n -0.5m 80.1n 0.5m 130n 0.5m 130.1n -0.5m
 + 180n -0.5m 180.1n 0.5m 230n 0.5m 230.1n -0.5m 280n -0.5m 280.1n 0.5m 330n 0.5m 330.1n -0.5m)
@@ -50,9 +43,11 @@ let iavg = 0
 let iidle = 0
 let holdok = 1
 
-* ---- Part A: 8 decisions, +1 mV first ----
+* part A: 8 decisions, +1 mV first
 save clk cmp inp inn srcp srcn vdd#branch
 tran 5p 400n
+* With --seed, ok = 0 can be the sample's offset beyond the 1 mV input rather than a slow
+* decision, and t_decide_ns is then no decision time.
 let k = 1
 while k le 8
   let tf = 25.05e-9 + 50e-9 * (k - 1)
@@ -75,8 +70,8 @@ while k le 8
   end
   let k = k + 1
 end
-* glitch check: cmp edges over the run must equal the decisions' toggles (7, or 8 when cmp
-* starts low), i.e. no SR-latch glitch while the latch nodes fall together
+* glitch check: one cmp edge a decision, 7 in all or 8 when cmp starts low
+* The SR latch can glitch while both latch nodes fall together.
 let lv = v(cmp) gt 0.5 * vh
 let n = length(lv)
 let const.edges = mean(abs(lv[1,n-1] - lv[0,n-2])) * (n - 1)
@@ -98,7 +93,7 @@ meas tran iav avg i(vdd) from=50n to=400n
 let const.iavg = -1e6 * iav
 destroy tran1
 
-* ---- Part B: idle (cmp_en = 0), clock running ----
+* part B: idle (cmp_en = 0), clock running
 alter @een[gain] = -1
 tran 5p 300n
 * the +1 mV decision at 25 ns sets cmp; it must hold from 40 ns on while the input alternates

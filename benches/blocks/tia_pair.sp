@@ -1,39 +1,20 @@
 tia_pair block bench: transimpedance, bandwidth, loop gain (Tian), DC levels, supply current
-* Run: python3 benches/blocks/run.py benches/blocks/tia_pair.sp --corner tt
-* The runner prepends the corner's models, .temp and .param vdd/ibias/idark/cload.
-*
-* Four copies of the pair, each with its own vbp_tia reference so that no AC signal crosses
-* between them:
-*   A  Zt and DC: signal current drawn out of pd, fb_m tied to pd, fb_r to in_r
-*   R  the replica's Zt: the same signal drawn out of in_r
-*   V  voltage injection: Vinj in series between pd (gate side) and fb_m (RF side)
-*   I  current injection: AC 1 A into pd, Vprb (0 V) between pd and fb_m reads the RF-side share
-* Tian / Middlebrook: Tv = -V(fb)/V(pd), Ti = i_rf/i_gate, T = (Tv*Ti - 1)/(Tv + Ti + 2).
-* DC is the same in every copy (the probes carry 0 V DC), so the loop is probed at its own
-* operating point.
-*
-* Stand-ins for the other blocks (bench elements only):
-*   vbp_tia:    50 uA into a diode-connected pmos_lv W=2u L=0.5u (the contract reference), the
-*               line decoupled to vdd by 2 pF (the biasing leaf decouples its lines with cap_cmim)
-*   DAC:        16 uA into each TIA input (its common-mode share)
-*   next stage: 80 fF on each TIA output (its input capacitance)
-*   photodiode: 200 fF and {idark} out of pd
-* (Other leaves' names are kept out of this text: the runner includes every netlist whose
-* subcircuit name appears in the deck.)
 
+* stand-ins: photodiode, next stage's input, the DAC's common-mode share, vbp_tia decoupling
 .param cpd=200f cgs2=80f idac_cm=16u cdec=2p
 
 vdd   vdd  0 {vdd}
 vdda  vdda 0 {vdd}
 
+* vbp_tia's contract reference, decoupled as the bias block decouples its lines
+* Every copy has its own, so that no AC signal crosses between the copies.
 .subckt vbpref vbp vdd
-* contract reference of vbp_tia: 50 uA into one diode-connected 2u/0.5u pmos_lv
 xmref vbp vbp vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 iref  vbp 0 50u
 cdec  vbp vdd {cdec}
 .ends
 
-* ---- copy A: Zt of the main TIA, DC levels, supply current (own supply vdda) ----
+* copy A: main TIA's Zt, DC levels, supply current on its own vdda
 xrefa vbpa vdd vbpref
 xa    pda inra pda inra tma tra vbpa vdda 0 tia_pair
 cpda  pda 0 {cpd}
@@ -44,7 +25,7 @@ cgma  tma 0 {cgs2}
 cgra  tra 0 {cgs2}
 isiga pda 0 dc 0 ac 1
 
-* ---- copy R: Zt of the replica ----
+* copy R: replica's Zt
 xrefr vbpr vdd vbpref
 xr    pdr inrr pdr inrr tmr trr vbpr vdd 0 tia_pair
 cpdr  pdr 0 {cpd}
@@ -55,7 +36,8 @@ cgmr  tmr 0 {cgs2}
 cgrr  trr 0 {cgs2}
 isigr inrr 0 dc 0 ac 1
 
-* ---- copy V: voltage injection at fb_m ----
+* copy V: voltage injection between pd and fb_m
+* Vinj and Vprb carry 0 V at DC, so each loop is probed at its own operating point.
 xrefv vbpv vdd vbpref
 xv    pdv inrv fbv inrv tmv trv vbpv vdd 0 tia_pair
 vinj  pdv fbv dc 0 ac 1
@@ -66,7 +48,7 @@ idrv  vdd inrv {idac_cm}
 cgmv  tmv 0 {cgs2}
 cgrv  trv 0 {cgs2}
 
-* ---- copy I: current injection at pd ----
+* copy I: current injection at pd, Vprb reading the feedback resistor's share
 xrefi vbpi vdd vbpref
 xi    pdi inri fbi inri tmi tri vbpi vdd 0 tia_pair
 vprb  pdi fbi dc 0
@@ -136,7 +118,7 @@ echo "zt_se_ohm_r = $&zt_se_ohm_r"
 echo "bw_mhz = $&bw_mhz"
 echo "peaking_db = $&peaking_db"
 
-* loop gain of the main TIA
+* loop gain of the main TIA, Tv = -V(fb)/V(pd) and Ti = i_rf/i_gate
 let tv = -v(fbv)/v(pdv)
 let irf = i(vprb)
 let ti = irf/(1 - irf)
@@ -153,8 +135,8 @@ echo "fu_mhz = $&fu_mhz"
 echo "pm_deg = $&pm_deg"
 wrdata tia_pair_ac.txt zdb tmag tph
 
-* input-referred noise of the main TIA alone: output noise at tia_m over |Zt(1 MHz)|, integrated
-* 1 MHz-2 GHz (the channel's definition, here without the channel's roll-off) and 1 MHz-1 GHz
+* input-referred noise of the main TIA alone, 1 MHz..2 GHz and 1 MHz..1 GHz
+* The band is the channel's, but the channel's roll-off is missing here.
 set ztv = $&zt_se_ohm
 save onoise_spectrum
 noise v(tma) isiga dec 50 1meg 2g

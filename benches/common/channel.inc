@@ -1,7 +1,6 @@
-* The bench conditions, and the logic's outputs as ideal sources: code and half from
-* .params (the search rule alters them), the comparator idle (clock low, cmp_en low)
-* as after calibration. The deck sets .param acsig and acvdd.
+* bench conditions, logic outputs as ideal sources, comparator idle as after calibration
 .include $ROOT/benches/common/conditions.inc
+* Code and half are parameters so that the search can alter them.
 .param code=16 half=0
 Vclk clk 0 DC 0
 Vcmpen cmp_en 0 DC 0

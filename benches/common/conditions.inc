@@ -1,8 +1,5 @@
-* Bench conditions of the specification (Bench conditions) around one rx_channel instance
-* that the deck adds: the supply (with .param acvdd volts of AC on it), the photodiode
-* (200 fF to vss, its dark current and the signal source, both drawing current out of pd;
-* .param acsig amperes of AC signal), the 50 uA bias current from vdd into ibias, and
-* 250 fF on each output.
+* supply, bias current, photodiode and output loads around one rx_channel
+* The deck sets acvdd (volts of AC on vdd) and acsig (amperes of AC signal drawn out of pd).
 Vdd vdd 0 DC {vdd} AC {acvdd}
 Ibias vdd ibias DC {ibias}
 Cpd pd 0 200f

@@ -1,7 +1,6 @@
-* sar_cal (rtl/sar_cal.sv) through d_cosim, compiled by Verilator (build/cosim/sar_cal_cosim.so,
-* `make cosim`), between the channel's logic nodes clk, rst_n, cmp and done, cmp_en, half,
-* c4..c0. in = {cmp, rst_n, clk}, out = {done, cmp_en, half, code[4:0]}; d_cosim lists each
-* vector most significant bit first. Bridges: threshold vdd/2, 20 ps in, 100 ps edges out.
+* sar_cal through d_cosim, built by make cosim
+* d_cosim lists each port vector most significant bit first: in {cmp, rst_n, clk} and out
+* {done, cmp_en, half, code[4:0]}.
 .model sar_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=20p fall_delay=20p
 .model sar_out dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
 .model sar d_cosim simulation="$ROOT/build/cosim/sar_cal_cosim.so" delay=100p

@@ -1,7 +1,6 @@
-* Calibration by the logic's search rule (specification, Measurement definitions): for bits
-* 4..0 the trial bit is set with the half step on, the sign of the DC differential output is
-* decided ideally, and the bit is kept while V(outp) - V(outn) < 0; then the half step is
-* turned off at the code found. Leaves the circuit reset at that code, and prints cal_code.
+* calibration by the search rule, decided ideally
+* Bits 4..0 are tried with the half step on and kept while V(outp) - V(outn) < 0. The circuit is
+* left reset at the code found, with the half step off.
 let cal_code = 0
 let cal_bit = 16
 alterparam half = 1

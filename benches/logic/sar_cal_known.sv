@@ -1,6 +1,5 @@
 `timescale 1ns / 1ps
-// Compiled beside sar_cal_tb as a second top: any unknown output of the DUT, sampled after
-// every clock edge, counts as a failure of the reset test.
+// a second top beside sar_cal_tb: an unknown output after any clock edge fails the reset test
 module sar_cal_known;
   always @(sar_cal_tb.clk) begin
     #2;

@@ -1,7 +1,3 @@
-// Icarus reset test of sar_cal (row logic_reset): a behavioural channel and
-// comparator with known offsets, checking the final code, the timing of R5,
-// reset held and released, and a reset during a search.
-// Prints one line for each failing check and, last, "failures = N".
 `timescale 1ns / 1ps
 module sar_cal_tb;
   localparam real STEP = 5.0;          // mV per code at the differential output
@@ -12,16 +8,15 @@ module sar_cal_tb;
   logic half, cmp_en, done;
   sar_cal dut (.clk, .rst_n, .cmp, .code, .half, .cmp_en, .done);
 
-  // 20 MHz, rising edges at 25 ns + k * 50 ns.
+  // 20 MHz, rising edges at 25 ns + k * 50 ns
   always #25 clk = ~clk;
 
-  // Behavioural channel: Vdiff(code, half) = v16 + (code - 16) * STEP - half * STEP / 2,
-  // reached exponentially (TAU) after each change of code or half.
+  // behavioural channel, settling with TAU
   real v16 = 0.0, vdiff = 0.0, target;
   always @* target = v16 + (real'(code) - 16.0) * STEP - (half ? STEP / 2.0 : 0.0);
   always #1 vdiff = vdiff + (target - vdiff) * (1.0 - $exp(-1.0 / TAU));
 
-  // Comparator: fires on the falling clock edge while cmp_en is high; holds otherwise.
+  // comparator on the falling edge
   int fires_without_half = 0;
   always @(negedge clk) if (cmp_en) begin
     cmp <= (vdiff > 0.0);
@@ -34,11 +29,11 @@ module sar_cal_tb;
     $display("FAIL %s", what);
   endtask
 
-  // Rising edges counted from the release of rst_n.
+  // rising edge count
   int edges = 0;
   always @(posedge clk) edges++;
 
-  // Expected final code: the highest code whose Vdiff lies below +1/2 LSB, else 0.
+  // expected final code
   function automatic int expected_code(input real v);
     int best = 0;
     for (int c = 0; c < 32; c++)
@@ -51,7 +46,7 @@ module sar_cal_tb;
       fail($sformatf("%s: reset state code=%0d half=%b cmp_en=%b done=%b", when, code, half, cmp_en, done));
   endtask
 
-  // One calibration from a release: returns the edge count at done.
+  // one calibration from a release
   task automatic run_search(input real v, input string tag);
     int e0, at_done, exp_code, c_final;
     real residual;
@@ -91,7 +86,7 @@ module sar_cal_tb;
   int n_checked = 0;
 
   initial begin
-    // Reset held: the comparator input toggles, the outputs must not move.
+    // reset held while cmp toggles
     repeat (10) begin
       @(posedge clk); cmp = ~cmp; #1 check_reset_state("reset held");
     end
@@ -103,7 +98,7 @@ module sar_cal_tb;
       n_checked++;
     end
 
-    // Reset during a search, at several points, asynchronously; then a clean search.
+    // reset at points of a search, then a clean search
     for (int k = 2; k <= 17; k += 3) begin
       rst_n = 1'b0; #3;
       repeat (2) @(posedge clk);

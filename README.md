@@ -9,7 +9,7 @@ search on a 5-bit offset DAC, decided by a StrongARM comparator, trims the outpu
 One 1.2 V supply (1.08-1.32 V), -20 to 85 C.
 
 The TIAs (RF 6 kOhm) are only as fast as the active inductors can lift: their own pole sits
-near 420 MHz, and the gain stage's loads raise the channel's bandwidth to ~600 MHz at the
+near 450 MHz, and the gain stage's loads raise the channel's bandwidth to ~600 MHz at the
 typical corner while the input-referred noise stays near 110 nA. Each active inductor is a
 240/0.3 PMOS whose gate sees six triode branches (vtune from the bias block's replica servo)
 in parallel with an rppd, and a small cap_cmim to vdd beside its own gate capacitance. The
@@ -31,21 +31,21 @@ sheet resistance.
 
 ## Use
 
-| Pin (rx_channel) | Meaning |
-|---|---|
-| vdd, vss | one supply for the channel, bias and comparator |
-| ibias | 50 uA into the pin |
-| pd | photodiode node; the signal current is drawn out of it |
-| outp, outn | differential output; Zt = (V(outp) - V(outn)) / I_signal > 0; drives the sampler directly |
-| clk, cmp_en, cmp | comparator clock (fires on the falling edge), its enable and decision (1 when outp > outn) |
-| code4..code0, half | offset DAC code (a higher code raises V(outp) - V(outn)) and the half step (1 moves it down by 1/2 LSB) |
+The pins, their ranges, the timing of the calibration and every figure with its source are in
+the datasheet (doc/datasheet.md). **Hold rst_n low for at least 50 us after vdd and ibias are
+valid**, because the common-mode loop and the vtune servo settle in about 30 us after power-up.
+After the release, done rises on the 18th rising clock edge and the code holds until the next
+reset.
 
-The logic `rtl/sar_cal.sv` (ports clk, rst_n, cmp, code[4:0], half, cmp_en, done) drives the
-code. **Hold rst_n low for at least 50 us after vdd and ibias are valid**: the common-mode loop
-on the bleed and the vtune servo settle in about 30 us after power-up, and a calibration taken
-before they settle is frozen at the wrong operating point (bench `powerup`). After release,
-done rises on the 18th rising clock edge (two for the reset synchroniser, one to start, three
-for each of the five bits); the code then holds until the next reset.
+The Verilog-A model `model/rx_channel.va` (`make model` compiles it with OpenVAF) has the
+channel's pins, so a deck can include `model/rx_channel_model.spice` in place of
+`spice/rx_channel.spice`. It covers small signals: the transimpedance with the TIAs' two poles
+and the active inductors' pole pair and zero, the offset against the code pins (each a smooth
+threshold at vdd/2), the supply gain, the supply current and a continuous comparator. The bench
+`model` fits it at each corner from block benches of the extracted channel.
+
+The logic `rtl/sar_cal.sv` goes through the kit's stock sg13g2_stdcell OpenROAD flow by
+`flow/run.sh` (`make flow`), timed at its slow and fast corners with a 5 % derate.
 
 ## Results
 
@@ -117,16 +117,19 @@ capacitance to the substrate is an estimate kept on the outputs (spice/wire_load
 The project needs, on the machine: `signoff` (the project's sign-off: it judges every row of the
 specification from the benches; only its last line **SIGNOFF PASS** is signed off, while
 SIGNOFF OPEN means that everything that failed is on `signoff/pending`), xschem, ngspice 45 with
-XSPICE and vlnggen, Verilator, Icarus Verilog, and the IHP SG13G2 kit under `$PDK_ROOT`.
-Python packages (numpy, scipy, pytest, matplotlib) go into build/venv.
+XSPICE and vlnggen, Verilator, Icarus Verilog, OpenVAF, Magic, netgen, KLayout, Yosys with
+read_slang, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, and the IHP SG13G2 kit under
+`$PDK_ROOT`. Python packages (numpy, scipy, pytest, matplotlib) go into build/venv.
 
-    make          # netlists, the cosim library, then every bench at the typical corner
+    make          # netlists, layout, the model and the cosim library, then every bench at the typical corner
     make test     # layout, pytest of the measurement code, signoff run of signoff/gain_stage.toml and signoff/rx.toml, then signoff/pending
 
 `.ci/run` installs what it uses and runs `make test`; it fails on SIGNOFF FAIL. Outside CI,
 `make crossings` runs each block's shortest bench at the crossings of the corners
 (doc/crossings.md), `make comparator-corners` the comparator's offset at all five corners
-(doc/comparator_corners.md), and `make plots` the curves above.
+(doc/comparator_corners.md), `make flow` the logic's flow and its gate-level reset test, and
+`make plots` the curves. `python doc/datasheet.py RUN NAME` writes the datasheet from a
+sign-off run's values.
 
 ## Where things are
 
@@ -136,7 +139,9 @@ Python packages (numpy, scipy, pytest, matplotlib) go into build/venv.
 | spice/ | rx_channel (and rx_channel_core, with the three loops' break points brought out for the loop-gain benches), wire_loads (the estimated wiring of its nets, from a floorplan, and the triode wells) |
 | layout/ | gain_stage.tcl (Magic), finish.py (completes the GDS), picture.py, caps.py (capacitance per net of the extraction) |
 | rtl/ | sar_cal.sv and its one-vector wrapper for d_cosim |
-| benches/ | the channel benches (plain ngspice decks, benches/common/ their shared bench conditions and search rule), post.py and measure.py (the figures' definitions), ac_rload.py and comparator.py (command benches), crossings.py with crossings.toml, logic/ (the Icarus reset test), blocks/ (the designers' own block benches and their runner) |
+| model/ | rx_channel.va (the Verilog-A model) and the subcircuit that wraps it with the channel's pins |
+| flow/ | run.sh and the configuration of the stock OpenROAD flow for sar_cal |
+| benches/ | the channel benches (plain ngspice decks, benches/common/ their shared bench conditions and search rule), post.py and measure.py (the figures' definitions), command benches (ac_rload, comparator, model, model_cal, model_sweep, flow, logic_gates; model_fit.py holds the model's fits), pulse.sp with pulse.py, crossings.py with crossings.toml, logic/ (the Icarus reset test), blocks/ (block benches and their runner) |
 | signoff/ | rx.toml and gain_stage.toml, the locked rx.limits.toml and gain_stage.limits.toml, pending |
 | tests/ | pytest of the measurement code on synthetic data with known answers (inputs in tests/cases/), and the planted faults (tests/faults/) |
-| doc/ | design_review.rst (each review finding, its fix and what covers it), failures.md, crossings.md, comparator_corners.md, plots and their generators |
+| doc/ | datasheet.md, design_review.rst (each review finding, its fix and what covers it), failures.md, crossings.md, comparator_corners.md, plots and their generators |

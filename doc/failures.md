@@ -15,7 +15,7 @@ Each entry names the run that showed it. Runs are `signoff sim signoff/rx.toml B
   Noise also gains from the larger RF.
 
 ## F2 — The gain stage alone cannot reach 1.45x its resistor-loaded bandwidth (block bench)
-- Seen: benches/blocks/gain_stage.sp printed a stage-alone ratio of 1.09-1.13 (tt, ss_cold,
+- Seen: benches/blocks/gain_stage.sp (a block bench since removed) printed a stage-alone ratio of 1.09-1.13 (tt, ss_cold,
   ff_hot).
 - Cause: at 1 mA a side and a gain of 1.25, gm_L is about 4.5 mS and the resistor-loaded stage
   alone already reaches about 3 GHz, near M_L's own f_T; the active inductor's added
@@ -167,3 +167,19 @@ Each entry names the run that showed it. Runs are `signoff sim signoff/rx.toml B
 - Fix: NA, NB and N2S 5 um long (the mirror pole moves past 10 MHz; the first stage's gain is set
   by PB anyway) and RZ 0.5/100 um. Block bench bias_loop: servo_pm 77-101 deg at the five
   corners and five crossings; vtune at 10 samples stays 0.12-0.39 V at ss_cold and tt.
+
+## F18 — Model calibration: the logic library not loaded
+- Seen: the first model_cal run at tt stopped with "no rising crossing" of done; the code pins
+  stayed at 0 for the whole transient.
+- Cause: ngspice expands $ROOT in an .include line but not in the d_cosim model's path, and a
+  d_cosim library that fails to load is only a message, not an error.
+- Fix: benches/model_cal.py writes the logic's include into its deck with the path expanded, and
+  every run of the model benches fails on "cannot open shared library" or "failed to load".
+
+## F19 — Reset test on the routed netlist: the code read with done
+- Seen: the Icarus reset test on the flow's netlist counted 58 failures, every search reading a
+  code one too high, while the RTL passed.
+- Cause: the testbench read the code in the time step in which done rose. With the kit's
+  zero-delay cell models, done rose a few simulation steps ahead of the code's output buffers.
+- Fix: the testbench waits 1 ns after done before it reads the code; the RTL and the routed
+  netlist both give failures = 0 (benches logic and logic_gates).
