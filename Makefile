@@ -82,6 +82,15 @@ flow: venv
 	$(PY) benches/flow.py
 	$(PY) benches/logic_gates.py
 
+# calibration over a dense grid of offsets on the model, five corners, outside CI
+.PHONY: model-sweep
+model-sweep: netlists cosim model venv layout
+	@mkdir -p build/model_sweep
+	$(PY) -c "print('\\n'.join(f'{x / 10:.1f}' for x in range(-165, 166)))" > build/model_sweep/offsets.txt
+	MODEL_SWEEP_CASES=$(CURDIR)/build/model_sweep/offsets.txt signoff sim signoff/rx.toml model_sweep \
+	  --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 5 --out build/model_sweep/run
+	$(PY) benches/model_sweep_record.py build/model_sweep/run "make model-sweep, $$(date +%F), at $$(git describe --always --dirty)"
+
 # shortest bench of each block at the crossing corners, outside CI
 .PHONY: crossings
 crossings: netlists venv

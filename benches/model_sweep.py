@@ -10,7 +10,8 @@ import measure as m  # noqa: E402
 import model  # noqa: E402
 import model_cal  # noqa: E402
 
-CASES = ROOT / "tests/cases/model_cal_offsets.txt"
+# the make target model-sweep points this at a dense grid of offsets
+CASES = pathlib.Path(os.environ.get("MODEL_SWEEP_CASES", ROOT / "tests/cases/model_cal_offsets.txt"))
 
 
 def read_offsets(path: pathlib.Path) -> list[float]:
@@ -45,6 +46,8 @@ def main() -> int:
 
     p, _ = model.fitted_parameters(run, header, netlist)
     vdd = model.header_param(header, "vdd")
+    # the model carries the dark current through zt_ohm
+    dark = p["zt_ohm"] * model.header_param(header, "idark")
     wrong, worst_mv = 0, 0.0
     for i, offset in enumerate(offsets):
         case = dict(p, vos_v=offset * p["lsb_v"])
@@ -55,7 +58,7 @@ def main() -> int:
         t, d = m.read_wrdata(folder / "cal.dat")
         fig = m.cal_figures(t, d["vdiff"], d["v(clk)"], d["v(rst_n)"], d["v(done)"], d["ivdd"], vdd)
         got = model_cal.final_code(d, vdd)
-        want = search_code(lambda c, h: case["vos_v"] + case["lsb_v"] * (c - 16 + case["half_lsb"] * h))
+        want = search_code(lambda c, h: case["vos_v"] + dark + case["lsb_v"] * (c - 16 + case["half_lsb"] * h))
         ok = got == want and fig["done_cycles"] == 18
         wrong += not ok
         if 0 <= want <= 31 and abs(offset) < 16:

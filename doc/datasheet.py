@@ -9,13 +9,15 @@ import tomllib
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 OUT = ROOT / "doc/datasheet.md"
 
-# where a row's figure comes from, by its bench
+# where a row's figure comes from, by its bench; every other bench of signoff/rx.toml
+# simulates the extracted gain stage with the other blocks on schematics
 SOURCE = {
     "model": "model",
-    "model_cal": "model (logic through d_cosim)",
+    "model_cal": "model, logic by d_cosim",
+    "model_sweep": "model, logic by d_cosim",
     "ac_rload": "schematic",
     "logic": "RTL (Icarus)",
-    "logic_gates": "flow netlist (Icarus)",
+    "logic_gates": "routed netlist (Icarus)",
     "flow": "flow (OpenROAD, KLayout)",
 }
 
@@ -64,30 +66,26 @@ def read_values(run: pathlib.Path) -> dict[str, list[dict]]:
 
 
 def limit_text(spec: dict) -> str:
+    unit = f" {spec['unit']}" if spec.get("unit") else ""
     parts = [f">= {spec['min']:g}" if "min" in spec else "", f"<= {spec['max']:g}" if "max" in spec else ""]
-    text = " and ".join(p for p in parts if p) or "reported"
-    return text + (" (stretch)" if spec.get("stretch") else "")
+    text = " and ".join(p for p in parts if p)
+    if not text:
+        return "reported"
+    return text + unit + (" (stretch)" if spec.get("stretch") else "")
 
 
 def worst(spec: dict, got: list[dict]) -> str:
+    unit = f" {spec['unit']}" if spec.get("unit") else ""
     if "min" in spec or "max" in spec:
         pick = min if "min" in spec else max
         r = pick(got, key=lambda x: x["value"])
-        return f"{r['value']:.4g} ({r['where']})"
+        return f"{r['value']:.4g}{unit} ({r['where']})"
     lo, hi = min(x["value"] for x in got), max(x["value"] for x in got)
-    return f"{lo:.4g} .. {hi:.4g}" if lo != hi else f"{lo:.4g}"
+    return f"{lo:.4g} .. {hi:.4g}{unit}" if lo != hi else f"{lo:.4g}{unit}"
 
 
-def source(spec: dict, got: list[dict]) -> str:
-    bench = spec["figure"].split(".")[0]
-    if bench in SOURCE:
-        return SOURCE[bench]
-    netlists = {x.get("netlist", "") for x in got}
-    if netlists == {"extracted"}:
-        return "extraction"
-    if netlists == {"schematic"}:
-        return "schematic"
-    return ", ".join(sorted(netlists))
+def source(spec: dict) -> str:
+    return SOURCE.get(spec["figure"].split(".")[0], "extraction")
 
 
 def one(values: dict, row: str) -> float:
@@ -172,12 +170,11 @@ def main(argv: list[str]) -> int:
     ]
     for s in specs:
         got = values.get(s["name"])
-        unit = f" {s['unit']}" if s.get("unit") else ""
         if got:
-            text.append(f"| {s['name']} | {s['about']} | {limit_text(s)}{unit} | {worst(s, got)}{unit} | {source(s, got)} |")
+            text.append(f"| {s['name']} | {s['about']} | {limit_text(s)} | {worst(s, got)} | {source(s)} |")
         else:
             why = "on signoff/pending" if s["name"] in pending or f"rx:spec:{s['name']}" in pending else "not measured"
-            text.append(f"| {s['name']} | {s['about']} | {limit_text(s)}{unit} | {why} | |")
+            text.append(f"| {s['name']} | {s['about']} | {limit_text(s)} | {why} | |")
     text += [
         "",
         "The drawn gain stage alone, extracted, at its own corners (signoff/gain_stage.toml):",
@@ -189,19 +186,19 @@ def main(argv: list[str]) -> int:
         got = stage_values.get(s["name"])
         if not got:
             sys.exit(f"datasheet: row {s['name']} is not in the gain stage run's values")
-        unit = f" {s['unit']}" if s.get("unit") else ""
-        text.append(f"| {s['name']} | {s['about']} | {limit_text(s)}{unit} | {worst(s, got)}{unit} | extraction |")
+        text.append(f"| {s['name']} | {s['about']} | {limit_text(s)} | {worst(s, got)} | extraction |")
     text += [
         "",
-        f"The logic takes {one(values, 'logic_area'):.0f} um2 of standard cells and {one(values, 'logic_power'):.1f} uW at",
-        "20 MHz (the flow's reports, beside the channel's power row).",
+        f"The logic takes {one(values, 'logic_area'):.0f} um2 of standard cells and {one(values, 'logic_power'):.1f} uW at 20 MHz",
+        "(rows logic_area and logic_power, from the routed design at the typical Liberty), beside the",
+        "channel's power row.",
         "",
         "## Linear output range",
         "",
         "Photodiode pulses of 1 ns keep the channel within 1 dB of its small-signal response up to a",
-        f"differential output peak of {one(values, 'linear_range'):.0f} mV at tt (bench pulse). Beyond it the",
-        "main TIA's output compresses first, and after a large pulse the TIA stays railed while pd",
-        "recharges through RF. The model covers small signals only.",
+        f"differential output peak of {one(values, 'linear_range'):.0f} mV at tt (bench pulse). Beyond it the main",
+        "TIA's output compresses first, and after a large pulse the TIA stays railed while pd recharges",
+        "through RF. The model covers small signals only.",
         "",
         "## Curves",
         "",
