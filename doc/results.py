@@ -25,7 +25,7 @@ def cell(spec: dict, got: list[tuple[float, str]] | None) -> str:
         value, where = (min if "min" in spec else max)(got, key=lambda x: x[0])
         return f"{value:.4g} ({where})"
     lo, hi = min(v for v, _ in got), max(v for v, _ in got)
-    return f"{lo:.4g} .. {hi:.4g}"
+    return f"{lo:.4g} .. {hi:.4g}" if lo != hi else f"{lo:.4g}"
 
 
 def main(argv: list[str]) -> int:
