@@ -39,11 +39,12 @@ The calibration logic (sar_cal):
 
 ## Conditions
 
-Every figure below holds over -20 to 85 C and 1.08 to 1.32 V, at the five corners of the
-table (tt at 1.2 V and 27 C; ss at 1.08 V with wcs resistors and capacitors and ff at 1.32 V
-with bcs ones, each at -20 and 85 C), with a 200 fF photodiode and its dark current (1 nA at
--20 C, 10 nA at 27 C, 100 nA at 85 C), 50 uA of bias current and 250 fF on each output.
-Mismatch samples are the kit's mismatch models with signoff's fixed seeds.
+The channel works from -20 to 85 C on a supply of 1.08 to 1.32 V. Its figures are taken at
+five corners (tt at 1.2 V and 27 C; ss at 1.08 V with wcs resistors and capacitors and ff at
+1.32 V with bcs ones, each at -20 and 85 C), each row at the corners it names, with a 200 fF
+photodiode and its dark current (1 nA at -20 C, 10 nA at 27 C, 100 nA at 85 C), 50 uA of bias
+current and 250 fF on each output. Mismatch samples are the kit's mismatch models with
+signoff's fixed seeds.
 
 ## Timing
 
