@@ -3,31 +3,14 @@
 import os
 import pathlib
 import re
-import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 import measure as m  # noqa: E402
+from runs import BenchError, run_ngspice, value  # noqa: E402
 
 RL_W = 4e-6  # reference rppd width: about 17 + 65 ohm per um of length
-
-
-def run_ngspice(deck: str, name: str, run: pathlib.Path) -> str:
-    (run / f"{name}.sp").write_text(deck)
-    r = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=run, capture_output=True, text=True)
-    log = r.stdout + r.stderr
-    (run / f"{name}.log").write_text(log)
-    if r.returncode != 0 or re.search(r"^\s*error", log, re.M | re.I):
-        sys.exit(f"ac_rload: ngspice failed in {name} (see {run / (name + '.log')})")
-    return log
-
-
-def value(log: str, name: str) -> float:
-    found = re.findall(rf"^{re.escape(name)} = (\S+)", log, re.M)
-    if not found:
-        sys.exit(f"ac_rload: no value for {name}")
-    return float(found[-1])
 
 
 # The stage's devices are found by their schematic names (XML_, XMT_, XMB_, XRB_, XCG_), so both
@@ -239,4 +222,7 @@ op
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    try:
+        sys.exit(main())
+    except BenchError as err:
+        sys.exit(f"ac_rload: {err}")

@@ -5,7 +5,6 @@ from __future__ import annotations
 import os
 import pathlib
 import re
-import subprocess
 import sys
 
 import numpy as np
@@ -13,15 +12,12 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 import measure as m  # noqa: E402
+from runs import BenchError, run_ngspice, value  # noqa: E402
 
 SEARCH_SPAN = 16e-3  # +/- V; 12 steps resolve 7.8 uV
 SEARCH_STEPS = 12
 TAU_STEP = 2e-3  # V, differential
 TAU_T0 = 40e-9  # s, the step's start
-
-
-class BenchError(RuntimeError):
-    pass
 
 
 def trip_point(trials: list[tuple[float, int]]) -> float:
@@ -68,23 +64,6 @@ def inline(path: pathlib.Path) -> str:
         found = re.match(r"^\.include\s+\$ROOT/(\S+)", line, re.I)
         out.append(inline(ROOT / found.group(1)) if found else line)
     return "\n".join(out)
-
-
-def run_ngspice(deck: str, name: str, run: pathlib.Path) -> str:
-    (run / f"{name}.sp").write_text(deck)
-    r = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=run, capture_output=True, text=True)
-    log = r.stdout + r.stderr
-    (run / f"{name}.log").write_text(log)
-    if r.returncode != 0 or re.search(r"^\s*error", log, re.M | re.I):
-        raise BenchError(f"ngspice failed in {name} (see {run / (name + '.log')})")
-    return log
-
-
-def value(log: str, name: str) -> float:
-    found = re.findall(rf"^{re.escape(name)} = (\S+)", log, re.M)
-    if not found:
-        raise BenchError(f"no value for {name}")
-    return float(found[-1])
 
 
 def channel_deck(header: str, netlist: str) -> str:

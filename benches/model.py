@@ -3,7 +3,6 @@
 import os
 import pathlib
 import re
-import subprocess
 import sys
 
 import numpy as np
@@ -12,6 +11,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 import measure as m  # noqa: E402
 import model_fit as fit  # noqa: E402
+from runs import BenchError, run_ngspice, value  # noqa: E402
 
 OSDI = ROOT / "build/model/rx_channel.osdi"
 VA = ROOT / "model/rx_channel.va"
@@ -19,30 +19,6 @@ WRAPPER = ROOT / "model/rx_channel_model.spice"
 
 # DC points of the offset DAC: (code, half)
 DAC_POINTS = [(0, 0), (8, 0), (16, 0), (24, 0), (31, 0), (16, 1)]
-
-
-class BenchError(RuntimeError):
-    pass
-
-
-def run_ngspice(deck: str, name: str, folder: pathlib.Path) -> str:
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / f"{name}.sp").write_text(deck)
-    env = dict(os.environ, ROOT=str(ROOT))
-    r = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=env, capture_output=True, text=True)
-    log = r.stdout + r.stderr
-    (folder / f"{name}.log").write_text(log)
-    # ngspice only prints a message when a d_cosim or OSDI library does not load.
-    if r.returncode != 0 or re.search(r"^\s*error|cannot open shared library|failed to load", log, re.M | re.I):
-        raise BenchError(f"ngspice failed in {name} (see {folder / (name + '.log')})")
-    return log
-
-
-def value(log: str, name: str) -> float:
-    found = re.findall(rf"^{re.escape(name)} = (\S+)", log, re.M)
-    if not found:
-        raise BenchError(f"no value for {name}")
-    return float(found[-1])
 
 
 def model_header(header: str) -> str:

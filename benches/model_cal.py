@@ -35,23 +35,33 @@ def final_code(d: dict, vdd: float) -> int:
     return int("".join(map(str, bits)), 2)
 
 
-def main() -> int:
-    run = pathlib.Path(os.environ["SIGNOFF_DIR"])
-    header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
-    netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+def check_built() -> None:
     for built, source in [(model.OSDI, model.VA), (COSIM, ROOT / "rtl/sar_cal.sv")]:
         if not built.exists() or built.stat().st_mtime < source.stat().st_mtime:
             raise model.BenchError(f"{built.relative_to(ROOT)} is missing or older than its source (make model cosim)")
 
-    p, log = model.fitted_parameters(run, header, netlist)
-    card = model.model_card(p)
-    (run / "rx_channel_fit.model").write_text(card + "\n")
-    model.run_ngspice(cal_deck(model.model_header(header), f"{card}\n.include {model.WRAPPER}"), "cal", run / "model")
 
-    t, d = m.read_wrdata(run / "model/cal.dat")
+def calibrate(header: str, p: dict, folder: pathlib.Path) -> tuple[dict, int]:
+    """benches/cal.sp on the model with parameters p: the cal figures and the final code."""
+    card = model.model_card(p)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "rx_channel_fit.model").write_text(card + "\n")
+    model.run_ngspice(cal_deck(model.model_header(header), f"{card}\n.include {model.WRAPPER}"), "cal", folder)
+    t, d = m.read_wrdata(folder / "cal.dat")
     vdd = model.header_param(header, "vdd")
     figures = m.cal_figures(t, d["vdiff"], d["v(clk)"], d["v(rst_n)"], d["v(done)"], d["ivdd"], vdd)
-    figures["code"] = final_code(d, vdd)
+    return figures, final_code(d, vdd)
+
+
+def main() -> int:
+    run = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+    check_built()
+
+    p, log = model.fitted_parameters(run, header, netlist)
+    figures, code = calibrate(header, p, run / "model")
+    figures["code"] = code
     figures["code_transistors"] = model.value(log, "cal_code")
     for k, v in figures.items():
         print(f"{k} = {v:.6g}")

@@ -6,7 +6,6 @@ import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
-import measure as m  # noqa: E402
 import model  # noqa: E402
 import model_cal  # noqa: E402
 
@@ -43,21 +42,15 @@ def main() -> int:
     header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
     netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).resolve()
     offsets = read_offsets(CASES)
+    model_cal.check_built()
 
     p, _ = model.fitted_parameters(run, header, netlist)
-    vdd = model.header_param(header, "vdd")
     # the model carries the dark current through zt_ohm
     dark = p["zt_ohm"] * model.header_param(header, "idark")
     wrong, worst_mv = 0, 0.0
     for i, offset in enumerate(offsets):
         case = dict(p, vos_v=offset * p["lsb_v"])
-        card = model.model_card(case)
-        folder = run / f"case_{i}"
-        model.run_ngspice(model_cal.cal_deck(model.model_header(header), f"{card}\n.include {model.WRAPPER}"),
-                          "cal", folder)
-        t, d = m.read_wrdata(folder / "cal.dat")
-        fig = m.cal_figures(t, d["vdiff"], d["v(clk)"], d["v(rst_n)"], d["v(done)"], d["ivdd"], vdd)
-        got = model_cal.final_code(d, vdd)
+        fig, got = model_cal.calibrate(header, case, run / f"case_{i}")
         want = search_code(lambda c, h: case["vos_v"] + dark + case["lsb_v"] * (c - 16 + case["half_lsb"] * h))
         ok = got == want and fig["done_cycles"] == 18
         wrong += not ok
