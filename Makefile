@@ -96,20 +96,22 @@ model-sweep: netlists cosim model venv layout
 crossings: netlists venv
 	$(PY) benches/crossings.py -j 4
 
-# drawn gain stage and its picture
+# drawn blocks and their pictures
 # Magic leaves EXTBlock off its rppd cells, so finish.py adds it over each
 LAYOUT_PY := $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
+DRAWN := $(filter-out draw,$(basename $(notdir $(wildcard layout/*.tcl))))
 .PHONY: layout
-layout: build/layout/gain_stage.gds doc/gain_stage_layout.png
+layout: $(DRAWN:%=build/layout/%.gds) $(DRAWN:%=doc/%_layout.png)
 
-build/layout/gain_stage.gds: layout/gain_stage.tcl layout/finish.py
-	@mkdir -p build/layout && rm -f build/layout/gain_stage_magic.gds
+build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/finish.py
+	@mkdir -p build/layout && rm -f build/layout/$*_magic.gds
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
-	  layout/gain_stage.tcl > build/layout/magic.log 2>&1
-	@! grep -n "^Error" build/layout/magic.log
-	$(LAYOUT_PY) layout/finish.py build/layout/gain_stage_magic.gds $@
+	  layout/$*.tcl > build/layout/$*.log 2>&1
+	@! grep -n "^Error" build/layout/$*.log
+	@test -s build/layout/$*_magic.gds || { tail -20 build/layout/$*.log; exit 1; }
+	$(LAYOUT_PY) layout/finish.py build/layout/$*_magic.gds $@
 
-doc/gain_stage_layout.png: build/layout/gain_stage.gds layout/picture.py
+doc/%_layout.png: build/layout/%.gds layout/picture.py
 	$(LAYOUT_PY) layout/picture.py $< $@ $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 
 # comparator offset at the five corners, 10 samples each

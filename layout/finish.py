@@ -1,4 +1,4 @@
-"""Completes Magic's GDS of the gain stage with the EXTBlock of its rppd resistors."""
+"""Completes Magic's GDS of a drawn block with the EXTBlock of its rppd resistors."""
 
 import sys
 
@@ -9,8 +9,6 @@ layout = db.Layout()
 layout.read(source)
 psd, extblock = layout.layer(14, 0), layout.layer(111, 0)
 resistors = [cell for cell in layout.each_cell() if cell.name.startswith("rppd")]
-if not resistors:
-    sys.exit(f"{source}: no rppd cell found")
 # Magic writes rppd without EXTBlock (111/0); the cell's own pSD encloses the resistor's poly
 # by the 0.18 um that rule Rppd.d asks of EXTBlock, so EXTBlock takes its shape
 for cell in resistors:

@@ -1,5 +1,6 @@
-"""Writes the picture of the drawn gain stage for the documentation."""
+"""Writes the picture of a drawn block for the documentation; the top cell is named as the GDS file."""
 
+import pathlib
 import sys
 
 import klayout.lay as lay
@@ -12,7 +13,7 @@ view.set_config("text-visible", "true")
 view.load_layout(source, True)
 view.load_layer_props(layers)
 cellview = view.active_cellview()
-cellview.cell = cellview.layout().cell("gain_stage")
+cellview.cell = cellview.layout().cell(pathlib.Path(source).stem)
 
 # fill patterns of the kit's layer table, less the implants and markers that hide the devices
 hidden = {(14, 0), (28, 0), (52, 0), (111, 0), (189, 4)}
