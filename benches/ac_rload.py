@@ -75,7 +75,7 @@ def bench_text() -> str:
         channel,
         ".param acsig=1 acvdd=0",
         inline(ROOT / "benches/common/channel.inc"),
-        "xrx vdd 0 ibias pd outp outn clk cmp_en cmp c4 c3 c2 c1 c0 half rx_channel",
+        "xrx vdd 0 ibias pd outp outn clk cmp_en cmp c4 c3 c2 c1 c0 half en rx_channel",
     ]) + "\n"
 
 

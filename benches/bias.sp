@@ -2,7 +2,7 @@
 .param acsig=0 acvdd=0
 .include $ROOT/spice/rx_channel.spice
 .include $ROOT/benches/common/channel.inc
-xrx vdd 0 ibias pd outp outn clk cmp_en cmp c4 c3 c2 c1 c0 half rx_channel
+xrx vdd 0 ibias pd outp outn clk cmp_en cmp c4 c3 c2 c1 c0 half en rx_channel
 
 * replicas of one triode branch, RB and M_L
 * The extracted gain stage renumbers its devices, so these are read on mismatch-free copies whose

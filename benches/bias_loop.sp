@@ -15,7 +15,7 @@ Vtnv tnx vtune DC 0 AC {tnv}
 Itni 0 tnx DC 0 AC {tni}
 Vtnf tnx vtune_fb DC 0
 
-xrx vdd 0 ibias pd pd vcm_in vcm vtune_fb vtune outp outn clk cmp_en cmp c4 c3 c2 c1 c0 half rx_channel_core
+xrx vdd 0 ibias pd pd vcm_in vcm vtune_fb vtune outp outn clk cmp_en cmp c4 c3 c2 c1 c0 half en rx_channel_core
 .control
 set num_threads=1
 save outp outn vcm vcm_in vtune vtune_fb xrx.vb_bleed i(vcmv) i(vcmf) i(vtnv) i(vtnf)

@@ -8,7 +8,7 @@
 Vclk clk 0 PULSE(0 {vdd} 25n 100p 100p 24.9n 50n)
 Vrst rst_n 0 PWL(0 0 200n 0 200.1n {vdd})
 .include $ROOT/benches/common/sar_logic.inc
-xrx vdd 0 ibias pd outp outn clk cmp_en cmp c4 c3 c2 c1 c0 half rx_channel
+xrx vdd 0 ibias pd outp outn clk cmp_en cmp c4 c3 c2 c1 c0 half en rx_channel
 .control
 set num_threads=1
 save outp outn clk rst_n done vdd#branch

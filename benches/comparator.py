@@ -73,7 +73,7 @@ def channel_deck(header: str, netlist: str) -> str:
 {inline(ROOT / "spice/rx_channel.spice")}
 .param acsig=0 acvdd=0
 {inline(ROOT / "benches/common/channel.inc")}
-xrx vdd 0 ibias pd outp outn clk cmp_en cmp c4 c3 c2 c1 c0 half rx_channel
+xrx vdd 0 ibias pd outp outn clk cmp_en cmp c4 c3 c2 c1 c0 half en rx_channel
 Izout 0 outp DC 0 AC 1
 .control
 set num_threads=1

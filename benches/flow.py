@@ -161,6 +161,34 @@ def power_and_area(results):
     return total * 1e6, width * height, cells
 
 
+SLEEP = """read_vcd -scope sar_cal_sleep/dut {vcd}
+report_activity_annotation
+report_power -digits 6
+puts "END OF SCRIPT"
+"""
+MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "verilog"
+TYPICAL_VDD = 1.2
+
+
+def sleep_power(results):
+    """Power of the routed logic powered down (uW), from a VCD of its netlist asleep, at the typical corner."""
+    folder = WORK / "sleep"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "sleep.vcd").unlink(missing_ok=True)
+    binary = folder / "sar_cal_sleep"
+    run(["iverilog", "-g2012", "-o", binary, "-s", "sar_cal_sleep", ROOT / "benches" / "logic" / "sar_cal_sleep.sv",
+         results / "6_final.v", MODELS / "sg13g2_stdcell.v", MODELS / "sg13g2_udp.v"], folder / "iverilog.log")
+    text = run(["vvp", "-n", binary], folder / "vvp.log", cwd=folder)
+    if "FAIL" in text or "asleep from" not in text or not (folder / "sleep.vcd").is_file():
+        raise BenchError(f"the power-down simulation did not end asleep; see {folder / 'vvp.log'}")
+    text = session(results, "sleep", TYPICAL_LIB, results / "6_final.spef", SLEEP.format(vcd=folder / "sleep.vcd"))
+    annotated = int(one(r"^vcd\s+(\d+)$", text, "activity annotation from the VCD"))
+    unannotated = int(one(r"^unannotated\s+(\d+)$", text, "pins without activity"))
+    if not annotated or unannotated:
+        raise BenchError(f"the VCD annotated {annotated} pins and left {unannotated}; see {WORK / 'sta' / 'sleep'}.log")
+    return float(one(r"^Total\s+\S+\s+\S+\s+\S+\s+(\S+)", text, "report_power total")) * 1e6
+
+
 def drc(gds):
     """Markers of the kit's main and maximal KLayout decks, one thread each."""
     folder = WORK / "drc"
@@ -199,6 +227,7 @@ def main():
     for corner, (setup, hold, electrical) in corners.items():
         print(f"{corner}: setup {setup:.4f} ns, hold {hold:.4f} ns, electrical violations {electrical}", file=sys.stderr)
     power, area, cells = power_and_area(results)
+    asleep = sleep_power(results)
     violations = drc(results / "6_final.gds")
 
     print(f"setup_slack_ns = {min(setup for setup, _, _ in corners.values()):.4f}")
@@ -208,6 +237,8 @@ def main():
     print(f"area_um2 = {area:.1f}")
     print(f"cell_area_um2 = {cells:.1f}")
     print(f"power_uw = {power:.2f}")
+    print(f"pdn_power_uw = {asleep:.4f}")
+    print(f"idd_pdn_ua = {asleep / TYPICAL_VDD:.4f}")
 
 
 if __name__ == "__main__":

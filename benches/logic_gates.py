@@ -7,16 +7,15 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from flow import ROOT, BenchError, flow, run  # noqa: E402
+from flow import MODELS, ROOT, BenchError, flow, run  # noqa: E402
 
 WORK = ROOT / "build" / "flow" / "gates"
-MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "verilog"
 TESTBENCH = ROOT / "benches" / "logic" / "sar_cal_tb.sv"
 
 def main():
     netlist = flow(WORK) / "6_final.v"
     binary = WORK / "sar_cal_gates"
-    run(["iverilog", "-g2012", "-o", binary, "-s", "sar_cal_tb", "-s", "sar_cal_known",
+    run(["iverilog", "-g2012", "-DGATES", "-o", binary, "-s", "sar_cal_tb", "-s", "sar_cal_known",
          TESTBENCH, ROOT / "benches" / "logic" / "sar_cal_known.sv", netlist,
          MODELS / "sg13g2_stdcell.v", MODELS / "sg13g2_udp.v"], WORK / "iverilog.log")
     text = run(["vvp", "-n", binary], WORK / "vvp.log")

@@ -167,6 +167,56 @@ def cal_figures(t, vdiff, clk, rst_n, done, ivdd, vdd: float) -> dict[str, float
     }
 
 
+# wake criteria: en rises at WAKE_T0, test pulses follow every WAKE_PERIOD from WAKE_FIRST
+WAKE_T0, WAKE_FIRST, WAKE_PERIOD = 100e-9, 1.1e-6, 2e-6
+WAKE_MASK, WAKE_PULSE = 100e-9, 50e-9
+WAKE_HOLD = 5e-6
+
+
+def wake_exits(t, vdiff, cm, vtune, vb_bleed, ref_vdiff, ref_cm, ref_vtune, ref_vb_bleed, ref_peak,
+               band_v=10e-3, band_rel=0.02, band_peak=0.05) -> dict[str, float]:
+    """Last time after en rises at which each wake criterion is outside its band, and their latest.
+
+    The levels are judged outside the 100 ns after each test pulse; a pulse whose peak (from the
+    level just before it) is off the awake peak by more than band_peak fails at its start. Every
+    criterion must then hold for WAKE_HOLD before the run ends.
+    """
+    if ref_peak == 0 or ref_vtune == 0 or ref_vb_bleed == 0:
+        raise MeasureError("a zero awake reference")
+    if t[0] > WAKE_T0 or t[-1] < WAKE_FIRST + WAKE_PERIOD:
+        raise MeasureError(f"the wake run covers {t[0]:g}..{t[-1]:g} s")
+    starts = np.arange(WAKE_FIRST, t[-1] - WAKE_PULSE, WAKE_PERIOD)
+    masked = np.zeros(len(t), bool)
+    for tp in starts:
+        masked |= (t >= tp) & (t < tp + WAKE_MASK)
+    judged = (t >= WAKE_T0) & ~masked
+
+    def last_out(deviation, band):
+        out = judged & (deviation > band)
+        return float(t[out][-1]) - WAKE_T0 if out.any() else 0.0
+
+    exits = {
+        "wake_diff": last_out(np.abs(vdiff - ref_vdiff), band_v),
+        "wake_cm": last_out(np.abs(cm - ref_cm), band_v),
+        "wake_vtune": last_out(np.abs(vtune / ref_vtune - 1), band_rel),
+        "wake_bleed": last_out(np.abs(vb_bleed / ref_vb_bleed - 1), band_rel),
+    }
+    pulse_exit = 0.0
+    for tp in starts:
+        base = float(np.interp(tp - 0.1e-9, t, vdiff))
+        inside = (t >= tp) & (t <= tp + WAKE_PULSE)
+        swing = vdiff[inside] - base
+        peak = swing[np.argmax(np.abs(swing))]
+        if abs(peak / ref_peak - 1) > band_peak:
+            pulse_exit = tp - WAKE_T0
+    exits["wake_pulse"] = pulse_exit
+    exits["wake"] = max(exits.values())
+    if t[-1] - WAKE_T0 - exits["wake"] < WAKE_HOLD:
+        raise MeasureError(f"the run ended {1e6 * (t[-1] - WAKE_T0 - exits['wake']):.2f} us after the last exit, "
+                           f"before every criterion had held for {1e6 * WAKE_HOLD:g} us")
+    return exits
+
+
 def dac_figures(codes: np.ndarray, vdiff: np.ndarray) -> dict[str, float]:
     """LSB, worst DNL in LSB and monotonicity (1 or 0) of a sweep over codes 0..31."""
     codes = np.asarray(codes)

@@ -56,7 +56,7 @@ def blocks_deck(header: str, netlist: str) -> str:
 .param acsig=0 acvdd=0
 .include $ROOT/spice/rx_channel.spice
 .include $ROOT/benches/common/channel.inc
-xrx vdd 0 ibias pd outp outn clk cmp_en cmp c4 c3 c2 c1 c0 half rx_channel
+xrx vdd 0 ibias pd outp outn clk cmp_en cmp c4 c3 c2 c1 c0 half en rx_channel
 .control
 set num_threads=1
 set wr_singlescale
@@ -99,6 +99,13 @@ reset
 tran 0.1n 20n
 let idd = -mean(vdd#branch)
 echo "idd_total = $&idd"
+
+* and powered down, from the en-low operating point
+alterparam en_on = 0
+reset
+tran 1n 200n
+let idd_pdn = -mean(vdd#branch)
+echo "idd_pdn_total = $&idd_pdn"
 .endc
 .end
 """
@@ -121,7 +128,7 @@ Vinn tia_r 0 DC {tia_r:.12g}
 Vclk clk 0 DC 0
 Vcmpen cmp_en 0 DC 0
 xgs tia_m tia_r outp outn vtune vb_bleed vcm vdd 0 gain_stage
-xbias ibias vcm vbp_tia vtune vtune vb_bleed vb_dac vdd 0 bias
+xbias ibias vcm vbp_tia vtune vtune vb_bleed vb_dac vdd vdd 0 bias
 xcmp outp outn clk cmp_en cmp vdd 0 strongarm
 xwire 0 0 0 tia_m tia_r outp outn vcm vtune vb_bleed vbp_tia vb_dac 0 0 0 0 0 0 clk cmp_en cmp 0 wire_loads
 xwells outp outn 0 triode_wells
@@ -142,7 +149,7 @@ wrdata gain_stage.dat gain
 
 def model_card(p: dict) -> str:
     names = ["zt_ohm", "f_tia_hz", "f_tia2_hz", "f_p_hz", "q_p", "f_z_hz", "vos_v", "lsb_v", "half_lsb",
-             "vdd_v", "a_vdd", "idd_a", "vcm_v", "v_pd_v"]
+             "vdd_v", "a_vdd", "idd_a", "idd_pdn_a", "vcm_v", "v_pd_v"]
     return ".model rx_channel_fit rx_channel_va\n" + "\n".join(f"+ {k}={p[k]:.9g}" for k in names)
 
 
@@ -188,6 +195,8 @@ def fitted_parameters(run: pathlib.Path, header: str, netlist: pathlib.Path) -> 
     p["a_vdd"] = fit.fit_supply(f_sup, supply, fit.channel_response(f_sup, p) / p["zt_ohm"])
     p["vdd_v"] = header_param(header, "vdd")
     p["idd_a"] = value(log, "idd_total") - header_param(header, "ibias")
+    # powered down, the bench's bias current still flows from vdd into the ibias clamp
+    p["idd_pdn_a"] = value(log, "idd_pdn_total") - header_param(header, "ibias")
     p["vcm_v"] = value(log, "op_vcm")
     p["v_pd_v"] = value(log, "op_pd")
 
@@ -240,7 +249,7 @@ def main() -> int:
         "cal_code_transistors": value(log_t, "cal_code"),
     }
     for k in ["zt_ohm", "f_tia_hz", "f_tia2_hz", "f_p_hz", "q_p", "f_z_hz", "vos_v", "lsb_v", "half_lsb", "a_vdd",
-              "idd_a", "vcm_v", "v_pd_v", "zt_tia_ohm", "gain", "tia_rms_db", "tia_rms_deg", "gs_rms_db",
+              "idd_a", "idd_pdn_a", "vcm_v", "v_pd_v", "zt_tia_ohm", "gain", "tia_rms_db", "tia_rms_deg", "gs_rms_db",
               "gs_rms_deg", "dac_inl_lsb"]:
         figures[k] = p[k]
     for k, v in figures.items():

@@ -116,14 +116,47 @@ def cal() -> dict:
 
 
 def powerup() -> dict:
+    """Power-up with en low: done held low until the wake count after en rises, then the residual."""
     t, d = load("powerup.dat")
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
-    fig = m.cal_figures(t, d["vdiff"], d["v(clk)"], d["v(rst_n)"], d["v(done)"], d["ivdd"], vdd)
+    t_en = m.first_rise(t, d["v(en)"], vdd / 2)
+    asleep = t < t_en
+    t_done = m.first_rise(t, d["v(done)"], vdd / 2, after=t_en)
     return {
-        "residual_mv": fig["residual_mv"],
+        "done_early": float(d["v(done)"][asleep].max() > vdd / 2),
+        "wake_cycles": float(m.rising_edges(t, d["v(clk)"], vdd / 2, t_en, t_done)),
+        "residual_mv": 1e3 * m.window_mean(t, np.abs(d["vdiff"]), t_done + 100e-9, t_done + 300e-9),
         "residual_settled_mv": 1e3 * m.window_mean(t, np.abs(d["vdiff"]), t[-1] - 200e-9, t[-1]),
-        "done_cycles": fig["done_cycles"],
     }
+
+
+def pdn() -> dict:
+    """Powered down: the channel's supply current and its pins, averaged over the last microsecond."""
+    t, d = load("pdn.dat")
+    start, end = t[-1] - 1e-6, t[-1]
+    if t[0] > start:
+        raise m.MeasureError("pdn.dat is shorter than its averaging window")
+    window = (t >= start) & (t <= end)
+    if d["v(cmp_en)"][window].max() > 0.1:
+        raise m.MeasureError("the comparator is enabled in the power-down window")
+    return {
+        "idd_ua": 1e6 * m.window_mean(t, d["ivdd"], start, end),
+        "pd_mv": 1e3 * float(d["v(pd)"][window].min()),
+        "pd_max_mv": 1e3 * float(d["v(pd)"][window].max()),
+        "vout_mv": 1e3 * m.window_mean(t, (d["v(outp)"] + d["v(outn)"]) / 2, start, end),
+        "vdiff_mv": 1e3 * m.window_mean(t, d["v(outp)"] - d["v(outn)"], start, end),
+    }
+
+
+def wake() -> dict:
+    t, d = load("wake.dat")
+    refs = np.loadtxt(run_dir() / "wake_ref.txt", ndmin=1)
+    if refs.shape != (5,):
+        raise m.MeasureError("wake_ref.txt does not hold the five awake references")
+    exits = m.wake_exits(t, d["vdiff"], d["cm"], d["vtune"], d["vb_bleed"], *refs)
+    figures = {f"{name}_us": 1e6 * value for name, value in exits.items()}
+    figures["ref_peak_mv"] = 1e3 * refs[4]
+    return figures
 
 
 def unity_gain_hz(f: np.ndarray, t: np.ndarray) -> float:
@@ -171,7 +204,7 @@ def bias_loop() -> dict:
 
 
 BENCHES = {"ac": ac, "psrr": psrr, "noise": noise, "tia_loop": tia_loop, "dac": dac, "cal": cal, "powerup": powerup,
-           "bias_loop": bias_loop}
+           "bias_loop": bias_loop, "pdn": pdn, "wake": wake}
 
 
 def main(argv: list[str]) -> int:

@@ -2,7 +2,7 @@
 .param acsig=0 acvdd=1
 .include $ROOT/spice/rx_channel.spice
 .include $ROOT/benches/common/channel.inc
-xrx vdd 0 ibias pd outp outn clk cmp_en cmp c4 c3 c2 c1 c0 half rx_channel
+xrx vdd 0 ibias pd outp outn clk cmp_en cmp c4 c3 c2 c1 c0 half en rx_channel
 .control
 set num_threads=1
 save outp outn

@@ -3,7 +3,7 @@
 .option method=gear reltol=1e-4
 .include $ROOT/spice/rx_channel.spice
 .include $ROOT/benches/common/channel.inc
-xrx vdd 0 ibias pd outp outn clk cmp_en cmp c4 c3 c2 c1 c0 half rx_channel
+xrx vdd 0 ibias pd outp outn clk cmp_en cmp c4 c3 c2 c1 c0 half en rx_channel
 
 * photocurrent pulses out of pd, read through Vpulse
 * Steps are 4 dB, and 2 dB from 16 to 100 uA where the output compresses. The channel settles in

@@ -6,7 +6,7 @@
 .include $ROOT/build/netlist/bias.spice
 .include $ROOT/build/netlist/offset_dac.spice
 .include $ROOT/build/netlist/strongarm.spice
-xrx vdd 0 ibias pd outp outn clk cmp_en cmp c4 c3 c2 c1 c0 half rx_channel
+xrx vdd 0 ibias pd outp outn clk cmp_en cmp c4 c3 c2 c1 c0 half en rx_channel
 
 * replicas of the gain stage's devices
 * The extracted gain stage splits its devices into fingers and renumbers them, so each is read on

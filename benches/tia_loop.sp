@@ -6,7 +6,7 @@
 * loop broken between fb_m and pd, voltage (mode 0) or current (mode 1) injected
 Vinj pd fb DC 0 AC {1-mode}
 Iinj 0 pd DC 0 AC {mode}
-xrx vdd 0 ibias pd fb vcm vcm vtune vtune outp outn clk cmp_en cmp c4 c3 c2 c1 c0 half rx_channel_core
+xrx vdd 0 ibias pd fb vcm vcm vtune vtune outp outn clk cmp_en cmp c4 c3 c2 c1 c0 half en rx_channel_core
 .control
 set num_threads=1
 save outp outn pd fb i(vinj)

@@ -6,6 +6,9 @@ export VERILOG_FILES = $(SAR_FLOW_DIR)/../rtl/sar_cal.sv
 export SDC_FILE = $(SAR_FLOW_DIR)/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 
+# the clock gate of sar_cal becomes the kit's sg13g2_lgcp_1 through the platform's map file
+export VERILOG_DEFINES = -D OPENROAD_CLKGATE
+
 # both corners repaired
 # the hold margin covers the wider capacitance spread of the flow bench
 export CORNERS = slow fast

@@ -12,6 +12,7 @@ C {opin.sym} -200 -350 0 0 {name=p4 lab=vtune}
 C {ipin.sym} -200 -320 0 0 {name=p5 lab=vtune_fb}
 C {opin.sym} -200 -290 0 0 {name=p6 lab=vb_bleed}
 C {opin.sym} -200 -260 0 0 {name=p7 lab=vb_dac}
+C {ipin.sym} -200 1870 0 0 {name=p10 lab=en}
 C {iopin.sym} -200 -230 0 0 {name=p8 lab=vdd}
 C {iopin.sym} -200 -200 0 0 {name=p9 lab=vss}
 C {nmos_lv.sym} 0 0 0 0 {name=N0 w=10u l=1u ng=5 m=1 as=2.2p ad=2.2p ps=14.2u pd=14.2u}
@@ -297,3 +298,82 @@ C {sg13g2_pr/cap_cmim.sym} 2100 1650 0 0 {name=CT model=cap_cmim w=30e-6 l=30e-6
 C {lab_pin.sym} 2100 1620 0 1 {name=l177 lab=vdd}
 C {lab_pin.sym} 2100 1680 0 1 {name=l178 lab=vtune}
 T {CT: cap_cmim 30x30 um, 1.35 pF: holds vtune to vdd at signal frequencies} 2160 1640 0 0 0.15 0.15 {}
+T {power-down (en low): every mirror off, the CM integrator and vtune at vss, the outputs parked at vdd} 2700 -80 0 0 0.2 0.2 {}
+C {pmos_lv.sym} 2700 0 0 0 {name=MENP w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 2720 -30 0 1 {name=l179 lab=en_b}
+C {lab_pin.sym} 2680 0 0 0 {name=l180 lab=en}
+C {lab_pin.sym} 2720 30 0 1 {name=l181 lab=vdd}
+C {lab_pin.sym} 2720 0 0 1 {name=l182 lab=vdd}
+T {MENP: 1/0.13, en_b = NOT en for the NMOS clamps, min size} 2760 -10 0 0 0.15 0.15 {}
+C {nmos_lv.sym} 2700 150 0 0 {name=MENN w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {lab_pin.sym} 2720 120 0 1 {name=l183 lab=en_b}
+C {lab_pin.sym} 2680 150 0 0 {name=l184 lab=en}
+C {lab_pin.sym} 2720 180 0 1 {name=l185 lab=vss}
+C {lab_pin.sym} 2720 150 0 1 {name=l186 lab=vss}
+T {MENN: 0.5/0.13, pull-down of en_b} 2760 140 0 0 0.15 0.15 {}
+C {nmos_lv.sym} 2700 300 0 0 {name=NOFF w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {lab_pin.sym} 2720 270 0 1 {name=l187 lab=ibias}
+C {lab_pin.sym} 2680 300 0 0 {name=l188 lab=en_b}
+C {lab_pin.sym} 2720 330 0 1 {name=l189 lab=vss}
+C {lab_pin.sym} 2720 300 0 1 {name=l190 lab=vss}
+T {NOFF: 2/0.13, NMOS mirror gates to vss; sinks the 50 uA bench current with ~20 mV} 2760 290 0 0 0.15 0.15 {}
+C {nmos_lv.sym} 2700 450 0 0 {name=NOFX w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 2720 420 0 1 {name=l191 lab=x}
+C {lab_pin.sym} 2680 450 0 0 {name=l192 lab=en_b}
+C {lab_pin.sym} 2720 480 0 1 {name=l193 lab=vss}
+C {lab_pin.sym} 2720 450 0 1 {name=l194 lab=vss}
+T {NOFX: 1/0.13, CM integrator to vss, so NX is off and the wake starts from a known state; its leakage is far below the loop's current} 2760 440 0 0 0.15 0.15 {}
+C {nmos_lv.sym} 2700 600 0 0 {name=NOFT w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 2720 570 0 1 {name=l195 lab=vtune}
+C {lab_pin.sym} 2680 600 0 0 {name=l196 lab=en_b}
+C {lab_pin.sym} 2720 630 0 1 {name=l197 lab=vss}
+C {lab_pin.sym} 2720 600 0 1 {name=l198 lab=vss}
+T {NOFT: 1/0.13, vtune to vss, near its operating point} 2760 590 0 0 0.15 0.15 {}
+C {pmos_lv.sym} 2700 750 0 0 {name=POF1 w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 2720 720 0 1 {name=l199 lab=p1}
+C {lab_pin.sym} 2680 750 0 0 {name=l200 lab=en}
+C {lab_pin.sym} 2720 780 0 1 {name=l201 lab=vdd}
+C {lab_pin.sym} 2720 750 0 1 {name=l202 lab=vdd}
+T {POF1: 1/0.13, PMOS diode gates to vdd: reference legs} 2760 740 0 0 0.15 0.15 {}
+C {pmos_lv.sym} 2700 900 0 0 {name=POF2 w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 2720 870 0 1 {name=l203 lab=ir}
+C {lab_pin.sym} 2680 900 0 0 {name=l204 lab=en}
+C {lab_pin.sym} 2720 930 0 1 {name=l205 lab=vdd}
+C {lab_pin.sym} 2720 900 0 1 {name=l206 lab=vdd}
+T {POF2: 1/0.13, reference current diode} 2760 890 0 0 0.15 0.15 {}
+C {pmos_lv.sym} 2700 1050 0 0 {name=POF3 w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 2720 1020 0 1 {name=l207 lab=vbp_tia}
+C {lab_pin.sym} 2680 1050 0 0 {name=l208 lab=en}
+C {lab_pin.sym} 2720 1080 0 1 {name=l209 lab=vdd}
+C {lab_pin.sym} 2720 1050 0 1 {name=l210 lab=vdd}
+T {POF3: 1/0.13, TIA loads off} 2760 1040 0 0 0.15 0.15 {}
+C {pmos_lv.sym} 2700 1200 0 0 {name=POF4 w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 2720 1170 0 1 {name=l211 lab=vb_dac}
+C {lab_pin.sym} 2680 1200 0 0 {name=l212 lab=en}
+C {lab_pin.sym} 2720 1230 0 1 {name=l213 lab=vdd}
+C {lab_pin.sym} 2720 1200 0 1 {name=l214 lab=vdd}
+T {POF4: 1/0.13, DAC units off} 2760 1190 0 0 0.15 0.15 {}
+C {pmos_lv.sym} 2700 1350 0 0 {name=POF5 w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 2720 1320 0 1 {name=l215 lab=vb_bleed}
+C {lab_pin.sym} 2680 1350 0 0 {name=l216 lab=en}
+C {lab_pin.sym} 2720 1380 0 1 {name=l217 lab=vdd}
+C {lab_pin.sym} 2720 1350 0 1 {name=l218 lab=vdd}
+T {POF5: 1/0.13, bleeds off} 2760 1340 0 0 0.15 0.15 {}
+C {pmos_lv.sym} 2700 1500 0 0 {name=POF6 w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 2720 1470 0 1 {name=l219 lab=vbt}
+C {lab_pin.sym} 2680 1500 0 0 {name=l220 lab=en}
+C {lab_pin.sym} 2720 1530 0 1 {name=l221 lab=vdd}
+C {lab_pin.sym} 2720 1500 0 1 {name=l222 lab=vdd}
+T {POF6: 1/0.13, servo tail and second-stage load off} 2760 1490 0 0 0.15 0.15 {}
+C {pmos_lv.sym} 2700 1650 0 0 {name=POF7 w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 2720 1620 0 1 {name=l223 lab=vrep}
+C {lab_pin.sym} 2680 1650 0 0 {name=l224 lab=en}
+C {lab_pin.sym} 2720 1680 0 1 {name=l225 lab=vdd}
+C {lab_pin.sym} 2720 1650 0 1 {name=l226 lab=vdd}
+T {POF7: 1/0.13, M_L replica at vdd, so the servo's sense legs carry nothing} 2760 1640 0 0 0.15 0.15 {}
+C {pmos_lv.sym} 2700 1800 0 0 {name=POF8 w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 2720 1770 0 1 {name=l227 lab=vcm}
+C {lab_pin.sym} 2680 1800 0 0 {name=l228 lab=en}
+C {lab_pin.sym} 2720 1830 0 1 {name=l229 lab=vdd}
+C {lab_pin.sym} 2720 1800 0 1 {name=l230 lab=vdd}
+T {POF8: 1/0.13, parks outp and outn at vdd through the RS sense pair: M_L, its gate network and the bleeds then see no voltage} 2760 1790 0 0 0.15 0.15 {}

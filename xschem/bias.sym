@@ -33,6 +33,9 @@ L 4 -100 120 -80 120 {}
 B 5 -102.5 117.5 -97.5 122.5 {name=vb_dac dir=out}
 T {vb_dac} -75 114 0 0 0.15 0.15 {}
 L 4 -100 140 -80 140 {}
+B 5 97.5 157.5 102.5 162.5 {name=en dir=in}
+L 4 80 160 100 160 {}
+T {en} 75 154 0 1 0.15 0.15 {}
 B 5 -102.5 137.5 -97.5 142.5 {name=vdd dir=inout}
 T {vdd} -75 134 0 0 0.15 0.15 {}
 L 4 -100 160 -80 160 {}

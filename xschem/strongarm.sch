@@ -78,13 +78,13 @@ C {lab_pin.sym} 780 350 0 0 {name=l42 lab=gn}
 C {lab_pin.sym} 820 380 0 1 {name=l43 lab=tail}
 C {lab_pin.sym} 820 350 0 1 {name=l44 lab=vss}
 T {M2: 64/1.5 x8, input (inn), equal to M1} 860 330 0 0 0.15 0.15 {}
-C {nmos_lv.sym} 400 150 0 0 {name=M3 w=8u l=1u ng=1 m=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u}
+C {nmos_lv.sym} 400 150 0 0 {name=M3 w=8u l=1u ng=2 m=1 as=2.72p ad=1.52p ps=17.36u pd=8.76u}
 C {lab_pin.sym} 420 120 0 1 {name=l45 lab=on}
 C {lab_pin.sym} 380 150 0 0 {name=l46 lab=op}
 C {lab_pin.sym} 420 180 0 1 {name=l47 lab=xn}
 C {lab_pin.sym} 420 150 0 1 {name=l48 lab=vss}
-T {M3: 8/1, latch NMOS: WL = 8 um^2 (sigma dVT 1.4 mV); divided by the integration gain it adds 0.2-0.4 mV at the input} 460 130 0 0 0.15 0.15 {}
-C {nmos_lv.sym} 800 150 0 0 {name=M4 w=8u l=1u ng=1 m=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u}
+T {M3: 8/1 as two 4 um fingers, latch NMOS: WL = 8 um^2 (sigma dVT 1.4 mV); divided by the integration gain it adds 0.2-0.4 mV at the input; the fingers share the drain, so on carries half the junction} 460 130 0 0 0.15 0.15 {}
+C {nmos_lv.sym} 800 150 0 0 {name=M4 w=8u l=1u ng=2 m=1 as=2.72p ad=1.52p ps=17.36u pd=8.76u}
 C {lab_pin.sym} 820 120 0 1 {name=l49 lab=op}
 C {lab_pin.sym} 780 150 0 0 {name=l50 lab=on}
 C {lab_pin.sym} 820 180 0 1 {name=l51 lab=xp}

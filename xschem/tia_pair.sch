@@ -81,5 +81,31 @@ C {iopin.sym} -180 420 0 0 {name=p4 lab=fb_r}
 C {opin.sym} -180 460 0 0 {name=p5 lab=tia_m}
 C {opin.sym} -180 500 0 0 {name=p6 lab=tia_r}
 C {ipin.sym} -180 540 0 0 {name=p7 lab=vbp_tia}
+C {ipin.sym} -20 660 0 0 {name=p10 lab=en}
 C {iopin.sym} -180 580 0 0 {name=p8 lab=vdd}
 C {iopin.sym} -180 620 0 0 {name=p9 lab=vss}
+T {power-down (en low): the loads are off through vbp_tia at vdd; both outputs clamped to vss} 2100 -80 0 0 0.2 0.2 {}
+C {pmos_lv.sym} 2100 0 0 0 {name=MENP w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 2120 -30 0 1 {name=l31 lab=en_b}
+C {lab_pin.sym} 2080 0 0 0 {name=l32 lab=en}
+C {lab_pin.sym} 2120 30 0 1 {name=l33 lab=vdd}
+C {lab_pin.sym} 2120 0 0 1 {name=l34 lab=vdd}
+T {MENP: 1/0.13, en_b = NOT en for the two clamps, min size} 2160 -10 0 0 0.15 0.15 {}
+C {nmos_lv.sym} 2100 150 0 0 {name=MENN w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {lab_pin.sym} 2120 120 0 1 {name=l35 lab=en_b}
+C {lab_pin.sym} 2080 150 0 0 {name=l36 lab=en}
+C {lab_pin.sym} 2120 180 0 1 {name=l37 lab=vss}
+C {lab_pin.sym} 2120 150 0 1 {name=l38 lab=vss}
+T {MENN: 0.5/0.13, pull-down of en_b} 2160 140 0 0 0.15 0.15 {}
+C {nmos_lv.sym} 2100 300 0 0 {name=MCLM w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 2120 270 0 1 {name=l39 lab=tia_m}
+C {lab_pin.sym} 2080 300 0 0 {name=l40 lab=en_b}
+C {lab_pin.sym} 2120 330 0 1 {name=l41 lab=vss}
+C {lab_pin.sym} 2120 300 0 1 {name=l42 lab=vss}
+T {MCLM: 1/0.13, power-down clamp of tia_m: holds pd within a mV of vss with the dark current through RFM; ~1 fF on tia_m when off} 2160 290 0 0 0.15 0.15 {}
+C {nmos_lv.sym} 2100 450 0 0 {name=MCLR w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 2120 420 0 1 {name=l43 lab=tia_r}
+C {lab_pin.sym} 2080 450 0 0 {name=l44 lab=en_b}
+C {lab_pin.sym} 2120 480 0 1 {name=l45 lab=vss}
+C {lab_pin.sym} 2120 450 0 1 {name=l46 lab=vss}
+T {MCLR: 1/0.13, equal to MCLM on tia_r} 2160 440 0 0 0.15 0.15 {}

@@ -29,6 +29,9 @@ T {tia_r} 125 -6 0 1 0.2 0.2 {}
 B 5 -152.5 77.5 -147.5 82.5 {name=vbp_tia dir=in}
 L 4 -150 80 -130 80 {}
 T {vbp_tia} -125 74 0 0 0.2 0.2 {}
+B 5 147.5 77.5 152.5 82.5 {name=en dir=in}
+L 4 130 80 150 80 {}
+T {en} 125 74 0 1 0.2 0.2 {}
 B 5 -2.5 -142.5 2.5 -137.5 {name=vdd dir=inout}
 L 4 0 -140 0 -120 {}
 T {vdd} 5 -115 0 0 0.2 0.2 {}

@@ -16,7 +16,7 @@ cdec  vbp vdd {cdec}
 
 * copy A: main TIA's Zt, DC levels, supply current on its own vdda
 xrefa vbpa vdd vbpref
-xa    pda inra pda inra tma tra vbpa vdda 0 tia_pair
+xa    pda inra pda inra tma tra vbpa vdda vdda 0 tia_pair
 cpda  pda 0 {cpd}
 idka  pda 0 {idark}
 idma  vdd pda {idac_cm}
@@ -27,7 +27,7 @@ isiga pda 0 dc 0 ac 1
 
 * copy R: replica's Zt
 xrefr vbpr vdd vbpref
-xr    pdr inrr pdr inrr tmr trr vbpr vdd 0 tia_pair
+xr    pdr inrr pdr inrr tmr trr vbpr vdd vdd 0 tia_pair
 cpdr  pdr 0 {cpd}
 idkr  pdr 0 {idark}
 idmr  vdd pdr {idac_cm}
@@ -39,7 +39,7 @@ isigr inrr 0 dc 0 ac 1
 * copy V: voltage injection between pd and fb_m
 * Vinj and Vprb carry 0 V at DC, so each loop is probed at its own operating point.
 xrefv vbpv vdd vbpref
-xv    pdv inrv fbv inrv tmv trv vbpv vdd 0 tia_pair
+xv    pdv inrv fbv inrv tmv trv vbpv vdd vdd 0 tia_pair
 vinj  pdv fbv dc 0 ac 1
 cpdv  pdv 0 {cpd}
 idkv  pdv 0 {idark}
@@ -50,7 +50,7 @@ cgrv  trv 0 {cgs2}
 
 * copy I: current injection at pd, Vprb reading the feedback resistor's share
 xrefi vbpi vdd vbpref
-xi    pdi inri fbi inri tmi tri vbpi vdd 0 tia_pair
+xi    pdi inri fbi inri tmi tri vbpi vdd vdd 0 tia_pair
 vprb  pdi fbi dc 0
 iinj  0 pdi dc 0 ac 1
 cpdi  pdi 0 {cpd}
