@@ -100,7 +100,13 @@ set_timing_derate -early -net_delay {early}
 set_timing_derate -late -net_delay {late}
 
 read_spef {spef}
-report_parasitic_annotation
+report_parasitic_annotation -report_unannotated
+# output pins that drive no net (the clock tree's balancing loads) have no parasitics to carry
+foreach inst [[ord::get_db_block] getInsts] {{
+  foreach it [$inst getITerms] {{
+    if {{[$it isOutputSignal] && [$it getNet] eq "NULL"}} {{puts "NO NET [$inst getName]/[[$it getMTerm] getName]"}}
+  }}
+}}
 """
 
 TIMING = """puts "CHECK SETUP BEGIN"
@@ -130,7 +136,12 @@ puts "END OF SCRIPT"
 def session(results, corner, lib, spef_path, script):
     text = openroad(corner, LOAD.format(odb=results / "6_final.odb", lib=PLATFORM / "lib" / lib, sdc=SDC,
                                         spef=spef_path, early=1 - DERATE, late=1 + DERATE) + script)
-    if not re.search(r"^Found 0 unannotated drivers\.$", text, re.M):
+    counted = re.search(r"^Found (\d+) unannotated drivers\.$", text, re.M)
+    if not counted:
+        raise BenchError(f"{corner}: no parasitic annotation report; see {WORK / 'sta' / corner}.log")
+    listed = re.findall(r"^ (\S+)$", text[counted.end():].split("Found", 1)[0], re.M)
+    unconnected = set(re.findall(r"^NO NET (\S+)$", text, re.M))
+    if len(listed) != int(counted[1]) or set(listed) - unconnected:
         raise BenchError(f"{corner}: some drivers carry no parasitics; see {WORK / 'sta' / corner}.log")
     return text
 

@@ -21,11 +21,15 @@ Vrst rst_n 0 DC {vdd}
 xrx vdd 0 ibias pd outp outn clk cmp_en cmp c4 c3 c2 c1 c0 half en rx_channel
 .control
 set num_threads=1
-save outp outn pd cmp_en vdd#branch
-tran 1n 1.5u
+save outp outn pd cmp_en cmp vdd#branch
+* The comparator's idle output latch is symmetric on the schematic, so the operating point finds it
+* balanced half-way (~47 uA through it) until the transient's rounding tips it over, in 0.1 to
+* 0.6 us at tt; silicon tips over at power-up. The window is the last microsecond of four, and the
+* measurement fails if cmp is not at a rail in it.
+tran 1n 4u
 set wr_singlescale
 set wr_vecnames
 let ivdd = -vdd#branch
-wrdata pdn.dat ivdd v(pd) v(outp) v(outn) v(cmp_en)
+wrdata pdn.dat ivdd v(pd) v(outp) v(outn) v(cmp_en) v(cmp)
 .endc
 .end

@@ -139,6 +139,9 @@ def pdn() -> dict:
     window = (t >= start) & (t <= end)
     if d["v(cmp_en)"][window].max() > 0.1:
         raise m.MeasureError("the comparator is enabled in the power-down window")
+    cmp = d["v(cmp)"][window]
+    if not (cmp.max() < 0.1 or cmp.min() > float(os.environ.get("SIGNOFF_VDD", "1.2")) - 0.1):
+        raise m.MeasureError("the comparator's output latch is not settled at a rail in the power-down window")
     return {
         "idd_ua": 1e6 * m.window_mean(t, d["ivdd"], start, end),
         "pd_mv": 1e3 * float(d["v(pd)"][window].min()),

@@ -24,9 +24,11 @@ set_input_delay -clock clk 0.0 [get_ports rst_n]
 set_max_delay $clk_period -ignore_clock_latency -from [get_ports rst_n]
 set_false_path -hold -from [get_ports rst_n]
 
-# en is asynchronous and enters through its two-flop synchroniser
+# en is asynchronous: it enters through its two-flop synchroniser, opens the clock gate, and
+# during a reset stops the wake count's load; as rst_n, bounded by one period with no hold check
 set_input_delay -clock clk 0.0 [get_ports en]
-set_false_path -from [get_ports en]
+set_max_delay $clk_period -ignore_clock_latency -from [get_ports en]
+set_false_path -hold -from [get_ports en]
 
 # offset DAC, settled over two clock cycles
 set_output_delay -clock clk -max [expr {0.2 * $clk_period}] [get_ports {code[*] half done}]

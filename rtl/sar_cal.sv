@@ -12,15 +12,18 @@ module sar_cal #(
     output logic       done
 );
 
-  // clock gate: open while awake, for the one edge that puts the logic to sleep, and from the
-  // moment en rises, so that while asleep no flop is clocked, the synchroniser included
-  logic en_s, awake;
+  // clock gate: open while awake, for the one edge that puts the logic to sleep, from the
+  // moment en rises, and through a reset, so that while asleep no flop is clocked, the
+  // synchroniser included. A reset also sets awake; the gate takes the reset itself as well,
+  // because a simulator that starts every flop at 0 begins in reset with no edge to set awake.
+  logic en_s, awake, srst_n;
   logic gclk;
+  wire  gate_en = en | en_s | awake | !srst_n;
 `ifdef SYNTHESIS
-  OPENROAD_CLKGATE u_clock_gate (.CK(clk), .E(en | en_s | awake), .GCK(gclk));
+  OPENROAD_CLKGATE u_clock_gate (.CK(clk), .E(gate_en), .GCK(gclk));
 `else
   logic gate_open;
-  always_latch if (!clk) gate_open = en | en_s | awake;
+  always_latch if (!clk) gate_open = gate_en;
   assign gclk = clk & gate_open;
 `endif
 
@@ -37,7 +40,7 @@ module sar_cal #(
     if (!rst_n) rst_sync <= 2'b00;
     else        rst_sync <= {rst_sync[0], 1'b1};
   end
-  wire srst_n = rst_sync[1];
+  assign srst_n = rst_sync[1];
 
   // A reset holds the gate open, so that the count loads while en is low.
   always_ff @(posedge gclk or negedge srst_n) begin

@@ -183,3 +183,41 @@ Each entry names the run that showed it. Runs are `signoff sim signoff/rx.toml B
   zero-delay cell models, done rose a few simulation steps ahead of the code's output buffers.
 - Fix: the testbench waits 1 ns after done before it reads the code; the RTL and the routed
   netlist both give failures = 0 (benches logic and logic_gates).
+
+## F20 — The logic's power at en low: 12 µW with the clock running
+- Seen: the flow bench's power of the routed logic asleep (en low, code held) was 12.43 µW in the
+  first attempt and 12.24 µW in the second, against a powered-down budget of 1 µA (1.2 µW) for the
+  whole channel.
+- Cause: in the first attempt only the search was held while en was low; every flop still took
+  the 20 MHz clock. In the second the clock gate took the synchronised en alone, so the
+  synchroniser itself and the gate's latch still ran on the free clock, and its tree's buffers
+  with them.
+- Fix (third attempt): the gate opens on raw en (asynchronously, so the first edge after en rises
+  may be short; only the synchroniser's first stage can then be upset, and its second stage
+  resolves it), stays open through a reset and for the edge that puts the logic to sleep, and
+  the synchroniser runs on the gated clock. While asleep no flop is clocked: 0.354 µW, 0.295 µA
+  at 1.2 V (flow bench, slow corner's library at typical activity; the run of this record is
+  named in the datasheet).
+
+## F21 — Calibration waited the wake count with en high from the start
+- Seen: `signoff sim signoff/rx.toml cal --corner tt` stopped with "no rising crossing of 0.6
+  after 200 ns": done never rose inside the bench, on the schematics and on the drawn comparator
+  alike, while the Icarus reset test passed.
+- Cause: Verilator, which builds the logic for the channel's benches, starts every flop at 0, so
+  the en synchroniser read low for its first two edges although en was high from t = 0, and those
+  edges loaded the wake count: the search waited 1,024 cycles. Icarus starts at X and its test
+  lowers en before it raises it, so it never met the case.
+- Fix: the wake count loads while the synchronised en is low except during a reset that finds en
+  already high, so a start with en high keeps the count where it stands (0 in the simulator) and
+  cal reads 18 cycles again; a reset while en is low still loads it (the Icarus cases of a reset
+  while asleep and a release 1 µs after en rises pass).
+
+## F22 — Power-up: the search did not wait for the wake count
+- Seen: the powerup bench at tt gave done 18 cycles after en rose, where the wake count asks for
+  1,041.
+- Cause: with every flop at 0, the reset synchroniser began in reset, but the flop that holds the
+  clock gate open (awake) is set by the falling edge of that reset, and there was none. The gate
+  stayed shut through the whole powered-down reset, so the count never loaded. Silicon's
+  asynchronous set is level-sensitive and would have opened it.
+- Fix: the gate's enable takes the synchronised reset as well as awake, so a reset opens the clock
+  whatever state the flops start in.
