@@ -367,6 +367,20 @@ via 1 [expr {$x_qb + $pitch}] $T2
 lassign [inverter MNO MPO 1 2 0.13 $x_cmp_gate 1] x_cmp - cmp_p
 via 1 $x_cmp_gate $T4
 
+# q reset beyond the output inverter: drain up to q's track, gate on en_b's
+set x_qr [expr {$x_cmp_gate + $pitch}]
+set qr [nmos MQR 1 0.13 $x_qr]
+to_vss $qr 1
+drop [lift $qr 0] $T2
+nmos_gate [gate $qr] $T5
+
+# en_b crosses on T4, then climbs to T5, which is free right of the core
+set x_enb_jog [expr {$x_q - 0.7}]
+cut 2 $x_enb $T4
+vline m3 $x_enb_jog [expr {$T4 - 0.15}] [expr {$T5 + 0.15}]
+cut 2 $x_enb_jog $T4
+cut 2 $x_enb_jog $T5
+
 # channel tracks
 set left [dict get $core -1]
 set right [dict get $core 1]
@@ -374,8 +388,10 @@ track $T1 $x_enb $x_phi_a
 track $T1 [expr {-$x_buffer}] [dict get $left drain] [dict get $right gate]
 track $T1 $x_rb $x_q
 track $T2 [dict get $left gate] [dict get $right drain] $x_buffer
-track $T2 [lindex $q_n 0] [lindex $q_p 0] [expr {$x_qb + $pitch}]
+track $T2 [lindex $q_n 0] [lindex $q_p 0] [expr {$x_qb + $pitch}] $x_qr
 track $T4 [expr {$x_q + $pitch}] [lindex $qb_n 0] [lindex $qb_p 0] $x_cmp_gate
+track $T4 $x_enb $x_enb_jog
+track $T5 $x_enb_jog $x_qr
 set phi_taps [list [lindex $phi_n 0] [lindex $phi_p 0] 0]
 foreach side {-1 1} {lappend phi_taps [expr {$side * $x_reset}] [expr {$side * ($x_latch - 0.955)}]}
 track $T5 {*}$phi_taps

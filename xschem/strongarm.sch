@@ -6,7 +6,7 @@ S {}
 E {}
 T {strongarm: StrongARM latch + NOR SR latch; cmp = 1 when V(inp) > V(inn)} -600 -700 0 0 0.3 0.3 {}
 T {phi = NOR(clk, NOT cmp_en): evaluates while clk is low and cmp_en = 1 (fires on the falling clk edge),} -600 -660 0 0 0.2 0.2 {}
-T {resets while clk is high; cmp_en = 0 holds phi low (reset, no switching); the SR latch holds cmp.} -600 -630 0 0 0.2 0.2 {}
+T {resets while clk is high; cmp_en = 0 holds phi low (reset, no switching) and MQR clears the SR latch (cmp = 0).} -600 -630 0 0 0.2 0.2 {}
 T {Input pair sits behind rppd isolation (~7.6 kOhm): the outputs see no gate capacitance at signal frequencies.} -600 -600 0 0 0.2 0.2 {}
 C {ipin.sym} -600 -550 0 0 {name=p1 lab=inp}
 C {ipin.sym} -600 -520 0 0 {name=p2 lab=inn}
@@ -171,6 +171,13 @@ C {lab_pin.sym} 1720 -120 0 1 {name=l105 lab=q}
 C {lab_pin.sym} 1680 -90 0 0 {name=l106 lab=qb}
 C {lab_pin.sym} 1720 -60 0 1 {name=l107 lab=vss}
 C {lab_pin.sym} 1720 -90 0 1 {name=l108 lab=vss}
+C {nmos_lv.sym} 1700 30 0 0 {name=MQR w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 1720 0 0 1 {name=l133 lab=q}
+C {lab_pin.sym} 1680 30 0 0 {name=l134 lab=en_b}
+C {lab_pin.sym} 1720 60 0 1 {name=l135 lab=vss}
+C {lab_pin.sym} 1720 30 0 1 {name=l136 lab=vss}
+T {MQR: 1/0.13, holds q low while cmp_en = 0, so the idle latch has one state (q = 0, cmp = 0) and draws no current;} 1760 10 0 0 0.15 0.15 {}
+T {against the MQP1/MQP2 stack (2 um each in series) it pulls a q left high to 0.26 V or less, under the qb gate's trip (0.55 V or more), skewed corners included} 1760 40 0 0 0.15 0.15 {}
 C {pmos_lv.sym} 2000 -450 0 0 {name=MBP1 w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
 C {lab_pin.sym} 2020 -480 0 1 {name=l109 lab=qb_x}
 C {lab_pin.sym} 1980 -450 0 0 {name=l110 lab=sb}

@@ -221,3 +221,16 @@ Each entry names the run that showed it. Runs are `signoff sim signoff/rx.toml B
   asynchronous set is level-sensitive and would have opened it.
 - Fix: the gate's enable takes the synchronised reset as well as awake, so a reset opens the clock
   whatever state the flops start in.
+
+## F23 — Comparator's SR latch metastable in the idle operating point
+- Seen: the operating point of every channel bench with cmp_en low drew 47 µA more than the
+  transient settles to, and the pdn bench's supply current at t = 0 carried it: the NOR SR latch
+  of the comparator sat at q = qb = 0.647 V, both NOR gates conducting.
+- Cause: with cmp_en low phi holds both latch nodes in reset, so both set inputs of the SR latch
+  are low and the two NOR gates form a symmetric bistable pair; the DC solver lands on its balance
+  point, where each gate's stack conducts.
+- Fix: MQR (NMOS 1/0.13, gate on en_b) clears q while cmp_en is low, so the idle latch has one
+  state (q = 0, cmp = 0) and no current. pdn at tt (build/lead/pdn_tt): 58 nA from vdd at t = 0
+  and through the transient, cmp parked at 0; cal at tt (build/lead/cal_tt): residual 1.11 mV in
+  18 cycles as before; `signoff run signoff/strongarm.toml` (build/lead/sa1) SIGNOFF PASS with MQR
+  drawn.
