@@ -58,12 +58,16 @@ logic:
 	@iverilog -g2012 -Wall -o build/logic/sar_cal_tb -s sar_cal_tb -s sar_cal_known benches/logic/sar_cal_tb.sv benches/logic/sar_cal_known.sv rtl/sar_cal.sv
 	@vvp -n build/logic/sar_cal_tb | grep -v '\$$finish'
 
+# the channel first (its benches are the longest), then each drawn leaf alone
+CONFIGS := rx gain_stage tia_pair offset_dac strongarm
+
 test: netlists cosim model venv layout
 	$(PY) -m pytest -q tests
-	signoff run signoff/gain_stage.toml; gs=$$?; \
-	  signoff run signoff/rx.toml; rx=$$?; \
+	worst=0; for c in $(CONFIGS); do \
+	  signoff run signoff/$$c.toml; r=$$?; [ $$r -gt $$worst ] && worst=$$r; \
+	done; \
 	  echo "---- signoff/pending: what is not met or not built yet ----"; cat signoff/pending; \
-	  exit $$(( gs > rx ? gs : rx ))
+	  exit $$worst
 
 clean:
 	rm -rf build
@@ -113,6 +117,11 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/finish.py
 
 doc/%_layout.png: build/layout/%.gds layout/picture.py
 	$(LAYOUT_PY) layout/picture.py $< $@ $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
+
+# wake time at the three corners CI does not run
+.PHONY: wake-corners
+wake-corners: netlists cosim venv layout
+	$(PY) benches/wake_corners.py
 
 # comparator offset at the five corners, 10 samples each
 .PHONY: comparator-corners

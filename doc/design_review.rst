@@ -2,8 +2,8 @@ Design review of jinpeak-rx
 ===========================
 
 The findings of the design review of the plan (R1-R11), of the second review of the plan (S1,
-S2), of the review of the first build (R12-R16) and of the review of the revised plan
-(R17-R21). Each row gives the failing case, its severity, the fix or the reason for none, and
+S2), of the review of the first build (R12-R16), of the review of the revised plan (R17-R21)
+and of the review of the extension (R22-R26: every leaf drawn, power-down, a second channel). Each row gives the failing case, its severity, the fix or the reason for none, and
 the bench, run or test that covers it. Benches are those of ``signoff/rx.toml`` and
 ``signoff/gain_stage.toml``; their figures are in the README's results, each with its run.
 
@@ -147,3 +147,47 @@ the bench, run or test that covers it. Benches are those of ``signoff/rx.toml`` 
      - rppd-referenced DAC current; M_L replica current half constant, half PTAT/R (failure
        F13).
      - ``dac``; ``make crossings`` (doc/crossings.md)
+   * - R22
+     - A reset during power-down ends the search at an end code with done high.
+     - high
+     - en enters sar_cal through a two-flop synchroniser; while it is low and for a wake count
+       of 1,024 cycles after it rises the search is held, done is low and the code holds; a
+       reset met meanwhile starts its search when the count ends. A start with en high skips
+       the count, so cal still reads 18 cycles (failures F21, F22).
+     - ``logic`` (Icarus cases: a reset with en low, en falling mid-search, a release 1 us
+       after en rises; each checks done and the final code); ``powerup`` (rst_n pulsed while
+       powered down, then wake: rows powerup_offset, powerup_done_held); ``cal`` (18 cycles);
+       planted fault sar_wake_count_skipped
+   * - R23
+     - The wake row is met the moment en rises.
+     - medium-high
+     - wake is the last time after en rises at which any criterion is outside its band:
+       differential within 10 mV, output CM within 10 mV, vtune and vb_bleed within 2 %, a
+       5 uA, 2 ns test pulse every 2 us within 5 % of the awake one. The CM integrator was
+       halved to 12 pF when the wake missed at ss_hot (failure F25).
+     - ``wake`` (each criterion's last exit printed; tt and ss_cold in CI);
+       ``make wake-corners`` (the other three corners, and a run with the integrator slowed to
+       half its rate, doc/wake_corners.md)
+   * - R24
+     - The dual's pin plan puts one channel's outputs onto its neighbour's pd.
+     - medium
+     - Belongs to the next issue (the two channels drawn side by side): outputs on the edge
+       facing the TDC, a vss shield on the common edge, coupling budget 0.3 fF. Not built yet.
+     - Not covered yet: the dual's extraction and xtalk.ac_db come with the dual
+   * - R25
+     - The extension breaks the 30-minute CI aim.
+     - medium
+     - wake starts from the en-low operating point and ends by ``stop when`` once its
+       criteria have held for 5 us; CI runs it at tt and ss_cold, ``make wake-corners`` the
+       other three; pdn is a 4 us transient.
+     - ``.ci/run`` wall-clock time and each bench's CPU time, given in the closing note of
+       the issue that built power-down
+   * - R26
+     - The power-down current leaves out the logic, whose clock keeps running.
+     - medium
+     - sar_cal gates its clock with en (the gate opens on raw en and through a reset, the
+       synchroniser runs on the gated clock); the logic's power at en low from the flow is
+       added to the channel's (failure F20).
+     - ``flow`` (row logic_pdn, from the routed netlist's activity while asleep); goal
+       pdn_total_ua (pdn.idd_ua + flow.idd_pdn_ua <= 1 uA); ``logic`` (outputs and code held
+       while asleep). No bench checks flop by flop that only the synchroniser toggles.

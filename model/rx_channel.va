@@ -28,7 +28,7 @@ module rx_channel_va(vdd, vss, ibias, pd, outp, outn, clk, cmp_en, cmp, code4, c
     parameter real vdd_v = 1.2 from (0:inf);
     parameter real a_vdd = 1.47e-3;  // matched at 100 MHz
     parameter real idd_a = 3.59e-3 from [0:inf);
-    parameter real idd_pdn_a = 40e-9 from [0:inf);
+    parameter real idd_pdn_a = 58e-9 from [0:inf);
     parameter real vcm_v = 0.792;
     parameter real v_pd_v = 0.604;
     parameter real r_in_ohm = 0.1 from (0:inf);

@@ -26,16 +26,22 @@ sheet resistance.
       └─< idac_m  idac_r >──[offset_dac]        PMOS branches)+bleed│
                                ^ code[4:0], half                  [strongarm]  rppd isolation
                          [sar_cal.sv] <── cmp ────────────────────┘  fires on clk falling edge
-                          clk 20 MHz, rst_n ──> done, cmp_en
+                          clk 20 MHz, rst_n, en ──> done, cmp_en
 ```
 
 ## Use
 
 The pins, their ranges, the timing of the calibration and every figure with its source are in
-the datasheet (doc/datasheet.md). **Hold rst_n low for at least 50 us after vdd and ibias are
-valid**, because the common-mode loop and the vtune servo settle in about 30 us after power-up.
-After the release, done rises on the 18th rising clock edge and the code holds until the next
-reset.
+the datasheet (doc/datasheet.md). **Hold en low while vdd and ibias come up, and raise it once
+both are valid**; rst_n may be released at any time with clk running. While en is low every bias
+current is off, outp and outn are parked at vdd with no current path, pd stays near vss, the
+logic holds its code with its clock gated, and cmp_en and done are low. After en rises the logic
+waits a wake count of 1,024 clock cycles (51.2 us at 20 MHz) for the common-mode loop and the
+vtune servo to settle (the wake bench measures about 33 us at the typical corner), then runs the
+search that a reset asked for: done rises 18 cycles later and the code holds until the next
+reset. A reset with en high from the start (no power-down) skips the count: done rises on the
+18th rising clock edge after the release. Lowering en mid-search stops the search with done low;
+it resumes from its start after the next wake count.
 
 The Verilog-A model `model/rx_channel.va` (`make model` compiles it with OpenVAF) has the
 channel's pins, so a deck can include `model/rx_channel_model.spice` in place of
@@ -128,12 +134,13 @@ read_slang, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, and the IHP 
 `$PDK_ROOT`. Python packages (numpy, scipy, pytest, matplotlib) go into build/venv.
 
     make          # netlists, layout, the model and the cosim library, then every bench at the typical corner
-    make test     # layout, pytest of the measurement code, signoff run of signoff/gain_stage.toml and signoff/rx.toml, then signoff/pending
+    make test     # layout, pytest of the measurement code, signoff run of signoff/rx.toml and of each drawn leaf's configuration, then signoff/pending
 
 `.ci/run` installs what it uses and runs `make test`; it fails on SIGNOFF FAIL. Outside CI,
 `make crossings` runs each block's shortest bench at the crossings of the corners
 (doc/crossings.md), `make comparator-corners` the comparator's offset at all five corners
-(doc/comparator_corners.md), `make model-sweep` the calibration on the model over a dense grid
+(doc/comparator_corners.md), `make wake-corners` the wake time at the three corners CI does
+not run (doc/wake_corners.md), `make model-sweep` the calibration on the model over a dense grid
 of offsets at the five corners (doc/model_sweep.md), `make flow` the logic's flow and its
 gate-level reset test, and `make plots` the curves. `python doc/datasheet.py RUN NAME` writes the datasheet from a
 sign-off run's values.
@@ -144,7 +151,7 @@ sign-off run's values.
 |---|---|
 | xschem/ | the five leaves (tia_pair, gain_stage, bias, offset_dac, strongarm) with symbols; nmos_lv/pmos_lv symbols that carry the junction areas (junctions.py computes them by the kit's formulas) |
 | spice/ | rx_channel (and rx_channel_core, with the three loops' break points brought out for the loop-gain benches), wire_loads (the estimated wiring of its nets, from a floorplan, and the triode wells) |
-| layout/ | gain_stage.tcl (Magic), finish.py (completes the GDS), picture.py, caps.py (capacitance per net of the extraction) |
+| layout/ | one Magic script a drawn leaf (tia_pair, gain_stage, bias, offset_dac, strongarm), draw.tcl (the drawing primitives they source), finish.py (completes the GDS), picture.py, caps.py (capacitance per net of the extraction) |
 | rtl/ | sar_cal.sv and its one-vector wrapper for d_cosim |
 | model/ | rx_channel.va (the Verilog-A model) and the subcircuit that wraps it with the channel's pins |
 | flow/ | run.sh and the configuration of the stock OpenROAD flow for sar_cal |

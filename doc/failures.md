@@ -234,3 +234,17 @@ Each entry names the run that showed it. Runs are `signoff sim signoff/rx.toml B
   and through the transient, cmp parked at 0; cal at tt (build/lead/cal_tt): residual 1.11 mV in
   18 cycles as before; `signoff run signoff/strongarm.toml` (build/lead/sa1) SIGNOFF PASS with MQR
   drawn.
+
+## F25 — Wake missed at ss_hot: the CM integrator slewed from vss
+- Seen: `make wake-corners` at ss_hot: the wake bench's run reached its 60 µs end with vb_bleed
+  still 3 % off its awake level (wake not reached; the row asks at most 50 µs); ss_cold read
+  47.9 µs, tt 33.1 µs.
+- Cause: in power-down NOFX holds the integrator node x at vss, and after en rises x climbs to
+  its level (0.24 V at ss_hot) on the loop's own current, about 0.25 µA into 24 pF; the bleeds
+  have little authority while NX is off, so the output CM stays only 21 mV below its target and
+  the error current stays small (x at 5, 20 and 50 µs: 0.054, 0.136, 0.219 V).
+- Fix: the integrator is CX1 alone, 12 pF (CX2 removed, 8,100 µm² less of the bias block): the
+  CM loop's unity gain goes from 12-55 kHz to 24-109 kHz with its phase margin still 90-92°
+  (bias_loop on the edited cells at the five corners), and the slew doubles. Wake at tt 16.5 µs,
+  ss_cold 23.9 µs (build/lead/wake12); cal at tt and ss_hot unchanged (residual 1.13 and
+  0.63 mV, 18 cycles, build/lead/cal12). The other corners are in the wake-corners record.
