@@ -125,5 +125,5 @@ wake-corners: netlists cosim venv layout
 
 # comparator offset at the five corners, 10 samples each
 .PHONY: comparator-corners
-comparator-corners: netlists venv
+comparator-corners: netlists cosim venv layout
 	$(PY) benches/comparator_corners.py

@@ -9,11 +9,12 @@ set rs      {w 0.5 l 100}
 set cg      {w 8 l 8}
 
 # drawing choices: % of each finger contacted, via cuts on each strip and track, drain
-# strip width; the input pair's strips carry 0.3 mA, so they are wide and doubly cut
+# strip width; the input pair's strips carry 0.3 mA, so they are wide and doubly cut; the
+# loads' 6 uA a finger needs few contacts, and shorter strips beside the gates load gn/gp less
 set rows {
     in_pair {cover 40 cuts 2 strip 0.5}
     bleed   {cover 20 cuts 1 strip 0.26}
-    load    {cover 20 cuts 1 strip 0.26}
+    load    {cover 10 cuts 1 strip 0.26}
     triode  {cover 20 cuts 1 strip 0.26}
 }
 set rs_segments 4      ;# RS as equal segments in series, interleaved
@@ -148,13 +149,13 @@ proc row_tracks {row x_trunk x_source} {
     hline m2 [expr {-$x_source - 0.15}] [expr {$x_source + 0.15}] [dict get $row tracks S] $half
 }
 
-proc bar {spec {reach ""}} {
+proc bar {spec {reach ""} {half 0.15}} {
     lassign $spec y x1 x2
     if {$reach ne ""} {
         set x1 [expr {min($x1, $reach)}]
         set x2 [expr {max($x2, $reach)}]
     }
-    hline m2 [expr {$x1 - 0.15}] [expr {$x2 + 0.15}] $y
+    hline m2 [expr {$x1 - 0.15}] [expr {$x2 + 0.15}] $y $half
 }
 
 # one triode branch in its own well, tap outside; returns the drain's x
@@ -175,10 +176,11 @@ proc triode {name side inner y bar_y} {
             cut 1 $sx $y
         } else {
             set drain $sx
-            set y_via [expr {$y + 0.6}]
+            # the stack clear of the source track, the riser at metal 3's least width
+            set y_via [expr {$y + 0.9}]
             vline m1 $sx $y $y_via 0.13
             stack 1 3 $sx $y_via
-            vline m3 $sx $y_via [expr {$bar_y + 0.15}]
+            vline m3 $sx $y_via [expr {$bar_y + 0.15}] 0.1
             cut 2 $sx $bar_y
         }
     }
@@ -260,7 +262,8 @@ foreach side {-1 1} branch {N P} spec [list [dict get $row_load bar_a] [dict get
     hline m2 [expr {$side * ($x_trunk - 0.15)}] [expr {$side * ($tri_outer - 0.24)}] $y_tri [track_half 1]
     cut 2 [expr {$side * $x_trunk}] $y_tri
     set far [lindex [dict get $drains $branch] end]
-    bar $spec $far
+    # M_L's gate bars at metal 2's least width: every fF on gn/gp moves the AI's zero (R20)
+    bar $spec $far 0.1
     label_at [expr {$side < 0 ? "gn" : "gp"}] m2 $far [lindex $spec 0]
 }
 hline m2 [expr {-$tri_outer + 0.5}] [expr {$tri_outer - 0.5}] $y_vtune
@@ -281,7 +284,7 @@ foreach side {-1 1} y [list $y_rbn $y_rbp] {
 }
 foreach x [list $rb_head [expr {-$rb_head}]] y [list $y_rbn $y_rbp] spec [list [dict get $row_load bar_a] [dict get $row_load bar_b]] {
     via 2 $x $y
-    vline m3 $x $y [expr {[lindex $spec 0] + 0.15}]
+    vline m3 $x $y [expr {[lindex $spec 0] + 0.15}] 0.1
     cut 2 $x [lindex $spec 0]
 }
 # dummies: heads joined along the body, down to the input pair's source track in metal 4

@@ -157,6 +157,29 @@ Each entry names the run that showed it. Runs are `signoff sim signoff/rx.toml B
 - Fix: none for the gate figure, which stays on signoff/pending; against the ~0.7 pF on each M_L
   gate it moves the AI zero by about 3 %. The wells' junction is estimated at 49 fF a side and
   carried on the outputs in every simulation (spice/wire_loads.spice, triode_wells).
+- Attempt 2 (gate bars on Metal4, over the field between the load well and the triode wells,
+  each run of fingers joined in Metal2 with one stack up): gn 24.38 fF, gp 24.43 fF from
+  23.14 and 23.75 (`signoff extract signoff/gain_stage.toml`, then layout/caps.py), worse: the
+  kit's fringe per edge barely falls with height (34.8 aF/um on Metal2, 29.1 on Metal4), and
+  the Metal2 joints and stacks add more than the higher bar saves. Signed off, not kept.
+- Attempt 3 (the double count checked, then the real wiring cut): the kit's Magic extraction
+  rules give poly over active 87.433 aF/um2 and 44.537 aF/um of edge, and its allpoly alias takes
+  in the fet types, so M_L's gate region (24 fingers x 10 um x 0.30 um = 72 um2) lands on the
+  gate net a second time: 6.30 fF a side, with no edge term (the gate borders diffusion and its
+  own poly). One finger extracted alone at W = 5, 10 and 20 um steps by 131.4 and 262.3 aF, which
+  is 87.433 x 0.3 x dW. The true wiring was thus 16.8 and 17.5 fF. Load contacts cut from 20 to
+  10 % of the finger (6 uA a finger), the gate bars at Metal2's least width (0.2 um), the
+  triode drain stacks moved clear of the source track and the triode and RB risers at Metal3's
+  least width: gn 22.36 fF, gp 22.89 fF (16.06 and 16.59 without the double count), outputs
+  23.5 and 25.5 fF (budget 30). `signoff run signoff/gain_stage.toml` SIGNOFF PASS; kept.
+  Moving the gate capacitors changed gn/gp by about 0.1 fF, and the poly heads are the kit
+  generator's minimum.
+- Best figure after three attempts: 22.36 fF on gn and 22.89 fF on gp against 5 fF. What is left
+  comes from the common-centroid row the architecture asks for (24 fingers of 10 um with the
+  kit's contact heads, 15.1 fF with the double-counted area), the triode connections (4.2 fF),
+  the gate capacitor and its drop (2.7 fF) and RB (1.2 fF); meeting 5 fF is not a drawing fix.
+  gn and gp agree within 0.53 fF, and every row is met on the extraction that carries them.
+  The row stays on signoff/pending with this figure.
 
 ## F17 — Crossings: the vtune servo at ff devices, cold, wcs passives
 - Seen: `make crossings` at commit 204b937 gave servo_pm 23.9 deg at ff_cold_wcs (crossover
