@@ -59,7 +59,7 @@ logic:
 	@vvp -n build/logic/sar_cal_tb | grep -v '\$$finish'
 
 # the channel first (its benches are the longest), then each drawn leaf alone
-CONFIGS := rx gain_stage tia_pair offset_dac strongarm
+CONFIGS := rx gain_stage tia_pair offset_dac strongarm bias
 
 test: netlists cosim model venv layout
 	$(PY) -m pytest -q tests

@@ -27,7 +27,7 @@ def figures(log: pathlib.Path) -> dict[str, str]:
 
 
 def slowed_integrator() -> tuple[str, str]:
-    """Wake at tt with the CM loop's integrator capacitance (CX1) doubled, which halves its
+    """Wake at tt with the CM loop's integrator capacitance (CX) doubled, which halves its
     rate as halving its current would: the typical run, and the same deck on the edited cells."""
     out = OUT / "r23"
     command = ["signoff", "sim", "signoff/rx.toml", "wake", "--corner", "tt", "--samples", "0", "--out", str(out)]
@@ -43,10 +43,22 @@ def slowed_integrator() -> tuple[str, str]:
     for name in ("run.sp", "cells.spice"):
         shutil.copy(out / "spec/wake/tt" / name, slow / name)
     shutil.copy(out / "spice/.spiceinit", slow / ".spiceinit")
-    cells = (slow / "cells.spice").read_text()
-    edited, n = re.subn(r"^(XCX1 x vss cap_cmim w=90e-6 l=90e-6) m=1$", r"\1 m=2", cells, flags=re.M)
-    if n != 1:
-        sys.exit(f"wake_corners: found {n} integrator capacitors CX1 in the cells, not one")
+    # every capacitor from x to vss inside the bias block (schematic or extraction) gets a twin
+    cells = (slow / "cells.spice").read_text().splitlines()
+    edited, inside, n = [], False, 0
+    for line in cells:
+        edited.append(line)
+        words = line.split()
+        if words[:2] == [".subckt", "bias"]:
+            inside = True
+        elif inside and words[:1] == [".ends"]:
+            inside = False
+        elif inside and len(words) > 3 and words[1:4] == ["x", "vss", "cap_cmim"]:
+            edited.append(" ".join([words[0] + "_twin", *words[1:]]))
+            n += 1
+    if n == 0:
+        sys.exit("wake_corners: no integrator capacitor from x to vss in the bias block's cells")
+    edited = "\n".join(edited) + "\n"
     (slow / "cells.spice").write_text(edited)
     with open(slow / "run.log", "w") as log:
         if subprocess.run(["ngspice", "-b", "run.sp"], cwd=slow, stdout=log, stderr=subprocess.STDOUT).returncode:
@@ -107,7 +119,7 @@ ss_cold; this page holds the other three corners. Times are in µs after en rise
 |---|---|---|---|---|---|---|---|---|---|
 {chr(10).join(rows)}
 
-With the common-mode loop's integrator slowed to half its rate (CX1 doubled in a copy of
+With the common-mode loop's integrator slowed to half its rate (every capacitor of CX doubled in a copy of
 the typical run's cells, as halving its current would do), the typical wake of {float(typical):.2f} µs
 becomes {slowed if not slowed[0].isdigit() else f"{float(slowed):.2f} µs"}: the bench sees the loop's settling (R23).
 

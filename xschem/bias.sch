@@ -179,10 +179,10 @@ C {lab_pin.sym} 1380 300 0 0 {name=l102 lab=yr}
 C {lab_pin.sym} 1420 330 0 1 {name=l103 lab=vss}
 C {lab_pin.sym} 1420 300 0 1 {name=l104 lab=vss}
 T {NM: 4/16: match of ND} 1460 290 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1400 450 0 0 {name=CX1 model=cap_cmim w=90e-6 l=90e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1400 450 0 0 {name=CX1 model=cap_cmim w=75e-6 l=54e-6 m=2 spiceprefix=X}
 C {lab_pin.sym} 1400 420 0 1 {name=l105 lab=x}
 C {lab_pin.sym} 1400 480 0 1 {name=l106 lab=vss}
-T {CX1: cap_cmim 90x90 um, 12 pF: CM loop integrator; loop UGF 24-110 kHz at 90 deg, and x slews from vss to its level in the wake row's time (failure F25)} 1460 440 0 0 0.15 0.15 {}
+T {CX1: cap_cmim 2 x 75x54 um, 12 pF (one MIM is at most 5625 um2; the layout draws the same area as three plates in its columns): CM loop integrator; loop UGF 24-110 kHz at 90 deg, and x slews from vss to its level in the wake row's time (failure F25)} 1460 440 0 0 0.15 0.15 {}
 C {nmos_lv.sym} 1400 750 0 0 {name=NX w=8u l=1u ng=2 m=1 as=2.72p ad=1.52p ps=17.36u pd=8.76u}
 C {lab_pin.sym} 1420 720 0 1 {name=l109 lab=vb_bleed}
 C {lab_pin.sym} 1380 750 0 0 {name=l110 lab=x}
