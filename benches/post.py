@@ -59,17 +59,35 @@ def gain_stage_roles(cells: pathlib.Path) -> dict[str, str]:
     return roles
 
 
+def tia_pair_rf(cells: pathlib.Path) -> set[str]:
+    """The TIA pair's feedback resistors, read by connection: every rppd with an end off vss (the
+    dummies have both ends on it), the segments of RFM and RFR."""
+    text = cells.read_text().lower()
+    mt = re.search(r"^\.subckt tia_pair (.*?)^\.ends", text, re.M | re.S)
+    if not mt:
+        raise m.MeasureError(f"{cells}: no tia_pair subcircuit")
+    rf = set()
+    for line in mt.group(1).splitlines()[1:]:
+        f = line.split()
+        if len(f) > 3 and f[0].startswith("x") and "rppd" in f[3:] and set(f[1:3]) != {"vss"}:
+            rf.add(f[0])
+    if not rf:
+        raise m.MeasureError(f"{cells}: no feedback rppd in tia_pair")
+    return rf
+
+
 def noise() -> dict:
     _, z = load("zt1.dat")
     f, d = load("noise.dat")
     zt1 = float(abs(z["zt"][0]))
     total, parts = m.read_noise_contributions(run_dir() / "contrib.txt")
     roles = gain_stage_roles(run_dir() / "cells.spice")
+    rf = tia_pair_rf(run_dir() / "cells.spice")
 
     def group_of(path: str) -> str:
         block, _, dev = path.removeprefix("xrx.xcore.").partition(".")
         if block == "xtia":
-            return "rf" if dev.startswith("xrf") else "tia"
+            return "rf" if dev in rf else "tia"
         if block == "xgs":
             return roles.get(dev, "gain_stage")
         return {"xdac": "dac", "xbias": "bias", "xcmp": "comparator"}.get(block, "other")

@@ -2,16 +2,12 @@
 .param acsig=0 acvdd=0
 .include $ROOT/spice/rx_channel.spice
 .include $ROOT/benches/common/channel.inc
-.include $ROOT/build/netlist/tia_pair.spice
-.include $ROOT/build/netlist/bias.spice
-.include $ROOT/build/netlist/offset_dac.spice
-.include $ROOT/build/netlist/strongarm.spice
 xrx vdd 0 ibias pd outp outn clk cmp_en cmp c4 c3 c2 c1 c0 half en rx_channel
 
-* replicas of the gain stage's devices
-* The extracted gain stage splits its devices into fingers and renumbers them, so each is read on
-* a mismatch-free copy whose terminals follow the real nodes. Keep their sizes equal to those in
-* xschem/gain_stage.sch.
+* replicas of the gain stage's and the TIA pair's devices
+* The extracted leaves split their devices into fingers and renumber them, so each is read on a
+* mismatch-free copy whose terminals follow the real nodes. Keep their sizes equal to those in
+* xschem/gain_stage.sch and xschem/tia_pair.sch.
 Ec_outn c_outn 0 outn 0 1
 Ec_outp c_outp 0 outp 0 1
 Ec_inp c_inp 0 xrx.xcore.tia_m 0 1
@@ -26,6 +22,17 @@ xr_ml_n c_outn c_gn c_vdd c_vdd sg13_lv_pmos w=240u l=0.3u ng=24 mm_ok=0
 xr_ml_p c_outp c_gp c_vdd c_vdd sg13_lv_pmos w=240u l=0.3u ng=24 mm_ok=0
 xr_mb_n c_outn c_bleed c_vdd c_vdd sg13_lv_pmos w=24u l=0.5u ng=6 mm_ok=0
 xr_mb_p c_outp c_bleed c_vdd c_vdd sg13_lv_pmos w=24u l=0.5u ng=6 mm_ok=0
+Ec_pd c_pd 0 pd 0 1
+Ec_in_r c_in_r 0 xrx.xcore.in_r 0 1
+Ec_tia_m c_tia_m 0 xrx.xcore.tia_m 0 1
+Ec_tia_r c_tia_r 0 xrx.xcore.tia_r 0 1
+Ec_vbp c_vbp 0 xrx.xcore.vbp_tia 0 1
+xr_m1m c_tia_m c_pd 0 0 sg13_lv_nmos w=48u l=0.13u ng=8 mm_ok=0
+xr_m2m c_tia_m c_tia_m 0 0 sg13_lv_nmos w=8u l=0.13u ng=2 mm_ok=0
+xr_m3m c_tia_m c_vbp c_vdd c_vdd sg13_lv_pmos w=60u l=0.5u ng=12 mm_ok=0
+xr_m1r c_tia_r c_in_r 0 0 sg13_lv_nmos w=48u l=0.13u ng=8 mm_ok=0
+xr_m2r c_tia_r c_tia_r 0 0 sg13_lv_nmos w=8u l=0.13u ng=2 mm_ok=0
+xr_m3r c_tia_r c_vbp c_vdd c_vdd sg13_lv_pmos w=60u l=0.5u ng=12 mm_ok=0
 
 .control
 set num_threads=1
@@ -42,13 +49,13 @@ let ml_p = 1000 * (@n.xr_ml_p.nsg13_lv_pmos[vds] - @n.xr_ml_p.nsg13_lv_pmos[vdss
 let mb_n = 1000 * (@n.xr_mb_n.nsg13_lv_pmos[vds] - @n.xr_mb_n.nsg13_lv_pmos[vdss])
 let mb_p = 1000 * (@n.xr_mb_p.nsg13_lv_pmos[vds] - @n.xr_mb_p.nsg13_lv_pmos[vdss])
 
-* TIA pair, main and replica: input, diode, load (always a schematic, read directly)
-let m1m = 1000 * (@n.xrx.xcore.xtia.xm1m.nsg13_lv_nmos[vds] - @n.xrx.xcore.xtia.xm1m.nsg13_lv_nmos[vdss])
-let m2m = 1000 * (@n.xrx.xcore.xtia.xm2m.nsg13_lv_nmos[vds] - @n.xrx.xcore.xtia.xm2m.nsg13_lv_nmos[vdss])
-let m3m = 1000 * (@n.xrx.xcore.xtia.xm3m.nsg13_lv_pmos[vds] - @n.xrx.xcore.xtia.xm3m.nsg13_lv_pmos[vdss])
-let m1r = 1000 * (@n.xrx.xcore.xtia.xm1r.nsg13_lv_nmos[vds] - @n.xrx.xcore.xtia.xm1r.nsg13_lv_nmos[vdss])
-let m2r = 1000 * (@n.xrx.xcore.xtia.xm2r.nsg13_lv_nmos[vds] - @n.xrx.xcore.xtia.xm2r.nsg13_lv_nmos[vdss])
-let m3r = 1000 * (@n.xrx.xcore.xtia.xm3r.nsg13_lv_pmos[vds] - @n.xrx.xcore.xtia.xm3r.nsg13_lv_pmos[vdss])
+* TIA pair, main and replica: input, diode, load
+let m1m = 1000 * (@n.xr_m1m.nsg13_lv_nmos[vds] - @n.xr_m1m.nsg13_lv_nmos[vdss])
+let m2m = 1000 * (@n.xr_m2m.nsg13_lv_nmos[vds] - @n.xr_m2m.nsg13_lv_nmos[vdss])
+let m3m = 1000 * (@n.xr_m3m.nsg13_lv_pmos[vds] - @n.xr_m3m.nsg13_lv_pmos[vdss])
+let m1r = 1000 * (@n.xr_m1r.nsg13_lv_nmos[vds] - @n.xr_m1r.nsg13_lv_nmos[vdss])
+let m2r = 1000 * (@n.xr_m2r.nsg13_lv_nmos[vds] - @n.xr_m2r.nsg13_lv_nmos[vdss])
+let m3r = 1000 * (@n.xr_m3r.nsg13_lv_pmos[vds] - @n.xr_m3r.nsg13_lv_pmos[vdss])
 
 * margin over the input pair, headroom over every device
 let margin = min_p

@@ -264,3 +264,20 @@ def test_gain_stage_roles_from_an_extracted_netlist():
     # triode (gate on vtune) and RB (on an M_L gate) are the AI's gate resistance
     assert roles == {"x0": "gain_stage", "x1": "ai_rg", "x2": "ai_rg", "x3": "gain_stage", "x4": "gain_stage",
                      "x5": "gain_stage"}
+
+
+def test_tia_pair_rf_from_an_extracted_netlist():
+    import post
+    # both segments of each feedback resistor, not the dummies, the MOS or the capacitor
+    assert post.tia_pair_rf(CASES / "tia_pair_cells.spice") == {"x4", "x11", "x29", "x53"}
+
+
+def test_tia_pair_rf_missing(tmp_path):
+    import post
+    bad = tmp_path / "cells.spice"
+    bad.write_text(".subckt tia_pair pd vss\nX1 vss vss vss rppd l=1u w=1u\n.ends\n")
+    with pytest.raises(m.MeasureError):
+        post.tia_pair_rf(bad)
+    bad.write_text(".subckt gain_stage a b\n.ends\n")
+    with pytest.raises(m.MeasureError):
+        post.tia_pair_rf(bad)
