@@ -21,6 +21,7 @@ set rs_segments 4      ;# RS as equal segments in series, interleaved
 set bar_gap 1.2        ;# between the gate bars of ML_N and ML_P
 set well_gap 1.8       ;# NW.b1: triode wells (outputs) to the load well (vdd)
 set cap_x 8.5          ;# gate capacitor centres, their drops clear of the triode drains
+set tab_gap 0.95       ;# bottom plate via4 from its MIM: none under a MIM (MIM.i)
 
 set out [file normalize [file join [file dirname [info script]] .. build layout]]
 file mkdir $out
@@ -297,7 +298,7 @@ vline m4 0 [expr {$y_in - 0.19}] [expr {$y_rb0 + 3 * $rb_pitch + 0.19}]
 stack 2 4 0 $y_in
 
 # gate capacitors over the loads, top plates dropped onto the gate bars, bottom plates
-# onto the loads' source track
+# through a tab beyond their outer edge onto the loads' source track
 set cg_def [generate cap_cmim [list w [dict get $cg w] l [dict get $cg l] doports 0]]
 set probe [place $cg_def probe 0 0]
 set plate [expr {[lindex $probe 2] - [lindex $probe 0]}]
@@ -310,7 +311,9 @@ foreach side {-1 1} name {CG_N CG_P} spec [list [dict get $row_load bar_a] [dict
     place $cg_def $name $x $y_cap
     stack 2 6 $x $y_drop
     rect m6 [expr {$x - 0.82}] [expr {$y_drop - 0.82}] [expr {$x + 0.82}] [expr {$y_cap - $top_plate + 1.0}]
-    stack 2 5 $x $y_load
+    set x_tab [expr {$x + $side * ($plate / 2.0 - 0.6 + $tab_gap)}]
+    stack 2 5 $x_tab $y_load
+    rect m5 [expr {$x + $side * ($plate / 2.0 - 0.19)}] [expr {$y_load - 0.19}] [expr {$x_tab + $side * 0.19}] [expr {$y_load + 0.19}]
 }
 
 # RS: equal segments in series, interleaved ABBA, a dummy at each end

@@ -26,6 +26,7 @@ set x_ring 16.2        ;# substrate ring
 set x_drop -15.35      ;# in_r up to CDUM's top plate beside its pin, clear of the bottom plate
 set x_cdum -8.4
 set x_pd_plate -11.45   ;# right end of pd's plate, so that pd's wiring matches in_r's
+set tab_gap 0.95       ;# bottom plate via4 from CDUM: none under a MIM (MIM.i)
 
 set out [file normalize [file join [file dirname [info script]] .. build layout]]
 file mkdir $out
@@ -285,8 +286,8 @@ hline m2 [expr {-$x_ring - 0.15}] [expr {$x_ring + 0.15}] $y_in [dict get $row_i
 label_at tia_m m2 [expr {$x_edge - 0.1}] [dict get $row_in tracks A]
 label_at tia_r m2 [expr {$x_edge - 0.1}] [dict get $row_in tracks B]
 
-# CDUM over the input row, its top plate from in_r's bar, its bottom plate onto the source
-# track
+# CDUM over the input row, its top plate from in_r's bar, its bottom plate through a tab
+# beyond each side onto the source track
 set cdum_def [generate cap_cmim [list w [dict get $cdum w] l [dict get $cdum l] doports 0]]
 set probe [place $cdum_def probe 0 0]
 set plate [expr {[lindex $probe 2] - [lindex $probe 0]}]
@@ -296,7 +297,11 @@ set y_cdum [expr {$y_in + 0.6}]
 place $cdum_def CDUM $x_cdum $y_cdum
 stack 2 6 $x_drop $y_in_r
 rect m6 [expr {$x_drop - 0.82}] [expr {$y_in_r - 0.82}] [expr {$x_cdum - $top_plate + 1.0}] [expr {$y_in_r + 0.82}]
-foreach x [list [expr {[dict get $row_in reach_left] - 0.3}] [expr {[dict get $row_in reach_right] + 0.3}]] {stack 2 5 $x $y_in}
+foreach side {-1 1} {
+    set x_tab [expr {$x_cdum + $side * ($plate / 2.0 - 0.6 + $tab_gap)}]
+    stack 2 5 $x_tab $y_in
+    rect m5 [expr {$x_cdum + $side * ($plate / 2.0 - 0.19)}] [expr {$y_in - 0.19}] [expr {$x_tab + $side * 0.19}] [expr {$y_in + 0.19}]
+}
 
 # diode row on the right, M2M (A) above and M2R (B) below; each bar meets its track beside
 # the row and goes on to its trunk

@@ -271,3 +271,14 @@ Each entry names the run that showed it. Runs are `signoff sim signoff/rx.toml B
   (bias_loop on the edited cells at the five corners), and the slew doubles. Wake at tt 16.5 µs,
   ss_cold 23.9 µs (build/lead/wake12); cal at tt and ss_hot unchanged (residual 1.13 and
   0.63 mV, 18 cycles, build/lead/cal12). The other corners are in the wake-corners record.
+
+## F26 — Via4 under the MIM capacitors
+- Seen: the kit's Magic DRC deck carries MIM.i ("Via4 cannot contact MiM cap bottom plate": no
+  Via4 within 0.81 um of a MIM), which the KLayout decks of the sign-off do not check; a KLayout
+  count of Via4 near MIM found two cuts under the M_L gate capacitors of the gain stage and two at
+  CDUM of the TIA pair, all four blocks otherwise DRC clean.
+- Cause: the bottom plates were reached by a via stack at the plate's centre, under the MIM.
+- Fix: each bottom-plate stack sits on a Metal5 tab beyond the MIM's edge, 0.855 um from it, as
+  the bias block draws its plates from the start; no Via4 is left within 0.81 um of a MIM in any
+  leaf. Both configurations sign off again; gn and gp grew by 0.01 fF, pd and in_r are unchanged
+  (4.84 and 5.62 fF).
