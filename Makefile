@@ -5,7 +5,7 @@ LEAVES := tia_pair gain_stage bias offset_dac strongarm
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 PY := build/venv/bin/python
 PYTHON_SYS ?= /usr/bin/python3
-BENCHES := ac ac_rload psrr noise tia_loop dac sat bias bias_loop comparator pulse model model_cal model_sweep cal powerup
+BENCHES := ac ac_rload psrr noise tia_loop dac sat bias bias_loop comparator pulse model model_cal model_sweep cal pdn wake powerup
 COSIM := build/cosim/sar_cal_cosim.so
 RTL := rtl/sar_cal.sv rtl/sar_cal_cosim.sv
 
@@ -122,6 +122,13 @@ doc/%_layout.png: build/layout/%.gds layout/picture.py
 .PHONY: wake-corners
 wake-corners: netlists cosim venv layout
 	$(PY) benches/wake_corners.py
+
+# every bench of signoff/rx.toml with every leaf on its schematic, at the rows' corners and
+# samples: the schematic column of the README and the datasheet (not a sign-off)
+.PHONY: schematic-run
+schematic-run: netlists cosim model venv layout
+	signoff sim signoff/rx.toml $$($(PY) -c 'import tomllib; print(*(b["name"] for b in tomllib.load(open("signoff/rx.toml", "rb"))["bench"]))') \
+	  --schematic --out build/signoff/rx_schematic
 
 # comparator offset at the five corners, 10 samples each
 .PHONY: comparator-corners

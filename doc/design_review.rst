@@ -3,9 +3,11 @@ Design review of jinpeak-rx
 
 The findings of the design review of the plan (R1-R11), of the second review of the plan (S1,
 S2), of the review of the first build (R12-R16), of the review of the revised plan (R17-R21)
-and of the review of the extension (R22-R26: every leaf drawn, power-down, a second channel). Each row gives the failing case, its severity, the fix or the reason for none, and
-the bench, run or test that covers it. Benches are those of ``signoff/rx.toml`` and
-``signoff/gain_stage.toml``; their figures are in the README's results, each with its run.
+and of the review of the extension (R22-R26: every leaf drawn, power-down, a second channel).
+Each row gives the failing case, its severity, the fix or the reason for none, and the bench,
+run or test that covers it. Benches are those of ``signoff/rx.toml`` and of each drawn leaf's
+configuration (``signoff/<leaf>.toml``); their figures are in the README's results and the
+datasheet, each with its run.
 
 .. list-table::
    :header-rows: 1
@@ -189,5 +191,5 @@ the bench, run or test that covers it. Benches are those of ``signoff/rx.toml`` 
        synchroniser runs on the gated clock); the logic's power at en low from the flow is
        added to the channel's (failure F20).
      - ``flow`` (row logic_pdn, from the routed netlist's activity while asleep); goal
-       pdn_total_ua (pdn.idd_ua + flow.idd_pdn_ua <= 1 uA); ``logic`` (outputs and code held
+       pdn_total_ua (rows pdn_idd plus logic_pdn <= 1 uA); ``logic`` (outputs and code held
        while asleep). No bench checks flop by flop that only the synchroniser toggles.

@@ -310,9 +310,11 @@ set x [row_tap R2 $x]
 set x [expr {[unit R2 M1 2 2 1 $x {vss d1} xc] + $unit_gap}]
 set x [expr {[unit R2 M2 4 1 1 $x {xc ir} d1] + $tap_gap + 0.15}]
 set x [row_tap R2 $x]
-set x [expr {[dummy R2 D2c 4 2 $x] + $unit_gap}]
+# NDM's diffusion is 33 um long between two taps: dummies of 1.5 um keep its middle within the
+# kit's 20 um of a tap (LU.b as the rule reads; 2 um dummies left 0.22 um of it beyond)
+set x [expr {[dummy R2 D2c 4 1.5 $x] + $unit_gap}]
 set x [expr {[unit R2 NDM 4 16 2 $x {yr vss x} {yr yr}] + $unit_gap}]
-set x [expr {[dummy R2 D2d 4 2 $x] + $tap_gap + 0.15}]
+set x [expr {[dummy R2 D2d 4 1.5 $x] + $tap_gap + 0.15}]
 set x [row_tap R2 $x]
 set x [expr {[unit R2 NX 4 1 2 $x {vss vb_bleed vss} {x x}] + $tap_gap + 0.15}]
 set x [row_tap R2 $x]

@@ -108,21 +108,40 @@ the run that made its data.
 ![Zt at tt](doc/zt_tt.png)
 ![TIA loop gain at tt](doc/tia_loop_tt.png)
 
-## The drawn gain stage
+## The drawn leaves
 
-The gain stage is drawn by `layout/gain_stage.tcl`, a Magic script on the kit's device
-generators (`make layout` writes build/layout/ and doc/gain_stage_layout.png). The input pair,
-the M_L pair and the bleeds are common-centroid rows (ABBA by fingers, dummies at both ends),
-each triode branch sits in its own n-well tied to its output, RB and RS are interleaved rppd
-pairs with dummies, and a substrate tie ring surrounds it. The kit's latch-up tie distance
-(LU.b) and its wide-metal spacing rules are met by the layout's construction (the tie ring and
-stripes, narrow rails) and judged by signoff's DRC, which runs the kit's main and maximal
-decks; the project keeps no rule check of its own. `signoff/gain_stage.toml` signs the stage off
-on its own (DRC, LVS, the `sat` row on the extracted stage), and every bench of
-`signoff/rx.toml` simulates its extraction. Magic extracts no well junction, so the triode wells'
-capacitance to the substrate is an estimate kept on the outputs (spice/wire_loads.spice).
+Every leaf is drawn by its own Magic script on the kit's device generators, all sourcing the
+drawing primitives of `layout/draw.tcl` (`make layout` writes build/layout/ and the pictures
+below), and signed off on its own by `signoff/<leaf>.toml`: DRC (the kit's main and maximal
+decks), LVS, and its row of the specification on its extraction with the other leaves on
+schematics. Every bench of `signoff/rx.toml` simulates all five extractions; only the routes
+between the blocks are estimated, from a floorplan on the drawn outlines (spice/wire_loads.spice:
+the channel about 158 x 177 um, 0.028 mm2). Magic extracts capacitance only here, no substrate
+and no well junction: the triode wells' junction is an estimate kept on the outputs, and the bias
+block's two PMOS wells on internal nets (PA/PB's, MT's) are left out after a check that they move
+its loops' margins by less than 0.01 deg.
 
+| Leaf | Script | Outline (um) | Area (um2) | Matching drawn | Its row |
+|---|---|---|---|---|---|
+| tia_pair | layout/tia_pair.tcl | 33.0 x 32.5 | 1,072 | M1, M2, M3 main/replica each one common-centroid row (ABBA, dummies at both ends); RFM/RFR interleaved with dummies; CDUM beside in_r | tia_pm |
+| gain_stage | layout/gain_stage.tcl | 55.5 x 50.3 | 2,789 | input pair, M_L pair and bleeds common-centroid rows; each triode branch in its own n-well; RB and RS interleaved; tie ring | sat |
+| bias | layout/bias.tcl | 155.9 x 97.3 | 15,175 | ratioed mirrors interdigitated with dummies; MREP and MT with the gain stage's finger geometry; RC, RP, RQ, RREF together in RF's orientation; every capacitor in two plate columns over the rows | servo_pm |
+| offset_dac | layout/offset_dac.tcl | 29.6 x 24.8 | 732 | 31 units and the half unit in one array, each bit symmetric about its centre, a ring of dummies | dac_step |
+| strongarm | layout/strongarm.tcl | 37.3 x 34.2 | 1,275 | input pair common-centroid with dummies; latch and reset mirror-symmetric; RIP/RIN interleaved; clock and SR latch away from the inputs | offset |
+
+The leaves' area adds to 21,042 um2. pd's wiring inside the TIA pair is 4.84 fF and in_r's
+5.62 fF (budget: pd at most 5 fF, in_r within 1 fF of it), from layout/caps.py on the extraction of
+`signoff run signoff/tia_pair.toml` at cc51ab2. Each M_L gate of the gain stage carries 22.4 and
+22.9 fF against the design review's 5 fF budget, 6.3 fF of it the gate area counted again by the
+kit's extraction rules; that budget is missed and stays on `signoff/pending` (failure F16), while
+every row is met on the extraction that carries it. Each configuration plants a layout slip that
+its LVS must catch (a triode well on vdd in the gain stage, a DAC unit on the wrong bit).
+
+![TIA pair layout](doc/tia_pair_layout.png)
 ![gain stage layout](doc/gain_stage_layout.png)
+![bias block layout](doc/bias_layout.png)
+![offset DAC layout](doc/offset_dac_layout.png)
+![comparator layout](doc/strongarm_layout.png)
 
 ## Build, simulate, test
 
@@ -142,8 +161,12 @@ read_slang, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, and the IHP 
 (doc/comparator_corners.md), `make wake-corners` the wake time at the three corners CI does
 not run (doc/wake_corners.md), `make model-sweep` the calibration on the model over a dense grid
 of offsets at the five corners (doc/model_sweep.md), `make flow` the logic's flow and its
-gate-level reset test, and `make plots` the curves. `python doc/datasheet.py RUN NAME` writes the datasheet from a
-sign-off run's values.
+gate-level reset test, `make schematic-run` every bench of signoff/rx.toml with every leaf on
+its schematic (build/signoff/rx_schematic, not a sign-off), and `make plots` the curves.
+`build/venv/bin/python doc/results.py "EXTRACTED RUN" "SCHEMATIC RUN"` writes the results table
+above and `$PYTHON_EXE doc/datasheet.py "SIGN-OFF RUNS" "SCHEMATIC RUN"` the datasheet, both from
+the values of the sign-off runs in their default folders (build/signoff/rx and each leaf's) and
+of the schematic run, each named in the text.
 
 ## Where things are
 

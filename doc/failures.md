@@ -282,3 +282,26 @@ Each entry names the run that showed it. Runs are `signoff sim signoff/rx.toml B
   the bias block draws its plates from the start; no Via4 is left within 0.81 um of a MIM in any
   leaf. Both configurations sign off again; gn and gp grew by 0.01 fF, pd and in_r are unchanged
   (4.84 and 5.62 fF).
+
+## F27 — Latch-up tie distance in the bias block's NDM row
+- Seen: the kit's Magic DRC deck (`drc check`, style drc(full), on build/layout/bias.gds) reports
+  LU.b once, on 0.22 um of NDM's diffusion (33 um long, 16 um gates) midway between the two tap
+  stripes of row R2; the kit's KLayout deck of the sign-off passes it, because it flags only a
+  diffusion that no tap's 20 um reach touches at all, while the rule reads "any portion".
+- Cause: NDM's 2 um dummies and their gaps put the row's taps 40.22 um apart.
+- Fix: the dummies beside NDM are 1.5 um long; the taps are 39.2 um apart, Magic reports no LU.b
+  in any leaf, and `signoff run signoff/bias.toml` signs off again with the outline unchanged.
+  Magic's deck still reports two things the kit's KLayout decks do not: MIM.e on a ring round each
+  MIM where the capacitor's own TopMetal1 plate crosses the MIM's edge to reach its tab (36 in the
+  bias block, 8 in the gain stage, 4 in the TIA pair), and Slt.c on the bias block's TopMetal1
+  plates, which the KLayout deck exempts over a MIM. Both are the capacitors' own plates; the
+  KLayout decks are the sign-off's judge.
+
+## F28 — The power-down goal named figures the sign-off run does not keep
+- Seen: the first whole `signoff run signoff/rx.toml` with every leaf extracted met all 31 rows
+  but failed its goals: "this run measured no figure pdn.idd_ua"; the run keeps each row's
+  figure as spec.<row>, not the benches' own names.
+- Cause: the goal pdn_total_ua was written with the benches' figure names and first judged in a
+  whole run here.
+- Fix: the goal adds spec.pdn_idd and spec.logic_pdn (0.056 + 0.298 = 0.354 uA at tt in that
+  run, against 1 uA).
