@@ -305,3 +305,12 @@ Each entry names the run that showed it. Runs are `signoff sim signoff/rx.toml B
   whole run here.
 - Fix: the goal adds spec.pdn_idd and spec.logic_pdn (0.056 + 0.298 = 0.354 uA at tt in that
   run, against 1 uA).
+
+## F29 — The gain stage's configuration lost the other leaves
+- Seen: `signoff run signoff/gain_stage.toml` failed its spec: "unknown subckt ... tia_pair" in
+  the sat bench at all three corners.
+- Cause: when every leaf came into signoff/rx.toml, the sat deck stopped including the other
+  leaves' schematics itself, and the gain stage's configuration, whose library holds only the
+  gain stage, was not run again before the commit.
+- Fix: signoff/gain_stage.toml includes the other four leaves' schematic netlists, as the other
+  leaves' configurations do; it signs off again (DRC, LVS, sat, its fault).
