@@ -236,7 +236,10 @@ def main(argv: list[str]) -> int:
         f"{max(abs(r['value']) for r in values['pdn_pd']):.0f} mV of vss (row pdn_pd) and the outputs within "
         f"{max(abs(r['value']) for r in values['pdn_parked']):.1f} mV of each other (row",
         "pdn_parked). The wake row gives the time from en's rise until the common-mode loop and the",
-        "vtune servo have settled, which the logic's wake count of 51.2 us covers.",
+        "vtune servo have settled: "
+        + ", ".join(f"{r['value']:.1f} us at {r['where']}" for r in values['wake'])
+        + " (at most 50 us), which",
+        "the logic's wake count of 51.2 us covers; doc/wake_corners.md holds the other three corners.",
         "",
         "## Linear output range",
         "",
