@@ -314,3 +314,17 @@ Each entry names the run that showed it. Runs are `signoff sim signoff/rx.toml B
   gain stage, was not run again before the commit.
 - Fix: signoff/gain_stage.toml includes the other four leaves' schematic netlists, as the other
   leaves' configurations do; it signs off again (DRC, LVS, sat, its fault).
+
+## F30 — Two planted faults no longer reached the extracted channel
+- Seen: in the first whole `signoff run signoff/rx.toml` with every leaf extracted after the
+  bias block's LU.b fix, the fault dac_half_cell_length passed its row (the half step stayed at
+  -0.52 LSB), and servo_inputs_swapped crashed the bias bench ("singular matrix" at the bias
+  block's vrep, the operating point not found), which is no catch.
+- Cause: both patches changed only the schematic (xschem/offset_dac.sch, xschem/bias.sch). The
+  benches now simulate the leaves' extractions, so the DAC's drawn half cell kept its length; and
+  the bias block's extraction no longer matched its patched schematic, so its inner nets kept
+  Magic's own names and the bench's probes of vrep found a floating node.
+- Fix: each patch plants the same slip in the layout script too (MUH's length in
+  layout/offset_dac.tcl, PA's and PB's gates in layout/bias.tcl), and its build remakes that GDS.
+  On a patched copy LVS still matches, the dac bench gives -1.02 LSB at ss_cold (row dac_half
+  missed) and the bias bench gives vtune 9.4 mV at tt (the servo at its rail).
