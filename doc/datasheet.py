@@ -234,7 +234,7 @@ def main(argv: list[str]) -> int:
         f"design at the typical Liberty), so the two together draw {(one(values, 'pdn_idd') + one(values, 'logic_pdn')) * 1e3:.0f} nA at tt",
         "against the architecture's budget of 1 uA (the goal pdn_total_ua). pd then sits within",
         f"{max(abs(r['value']) for r in values['pdn_pd']):.0f} mV of vss (row pdn_pd) and the outputs within "
-        f"{max(abs(r['value']) for r in values['pdn_parked']):.1f} mV of each other (row",
+        f"{max(abs(r['value']) for r in values['pdn_parked']):.2g} mV of each other (row",
         "pdn_parked). The wake row gives the time from en's rise until the common-mode loop and the",
         "vtune servo have settled: "
         + ", ".join(f"{r['value']:.1f} us at {r['where']}" for r in values['wake'])
