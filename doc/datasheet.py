@@ -23,7 +23,8 @@ SOURCE = {
     "flow": "flow (OpenROAD, KLayout)",
 }
 
-LEAVES = ["tia_pair", "gain_stage", "bias", "offset_dac", "strongarm"]
+# the drawn leaves, as signoff/rx.toml names their layouts
+LEAVES = [c["name"] for c in tomllib.loads((ROOT / "signoff/rx.toml").read_text()).get("cell", []) if c.get("layout")]
 RUNS = pathlib.Path("build/signoff")
 
 PINS = [
@@ -72,17 +73,16 @@ def read_values(run: pathlib.Path) -> dict[str, list[dict]]:
     return rows
 
 
-def limit_text(spec: dict) -> str:
-    unit = f" {spec['unit']}" if spec.get("unit") else ""
+def limit_text(spec: dict, units: bool = True) -> str:
+    unit = f" {spec['unit']}" if spec.get("unit") and units else ""
     parts = [f">= {spec['min']:g}" if "min" in spec else "", f"<= {spec['max']:g}" if "max" in spec else ""]
     text = " and ".join(p for p in parts if p)
-    if not text:
-        return "reported"
-    return text + unit + (" (stretch)" if spec.get("stretch") else "")
+    return (text + unit if text else "reported") + (" (stretch)" if spec.get("stretch") else "")
 
 
-def worst(spec: dict, got: list[dict]) -> str:
-    unit = f" {spec['unit']}" if spec.get("unit") else ""
+def worst(spec: dict, got: list[dict], units: bool = True) -> str:
+    """The worst value over a row's corners and samples with its place, or a reported row's range."""
+    unit = f" {spec['unit']}" if spec.get("unit") and units else ""
     if "min" in spec or "max" in spec:
         pick = min if "min" in spec else max
         r = pick(got, key=lambda x: x["value"])

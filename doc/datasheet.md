@@ -91,7 +91,7 @@ junction: the triode wells' junction is estimated on the outputs.
 | supply_ripple | Differential output ripple over supply ripple at 100 MHz | <= -26 dB | -44.66 dB (ss_hot sample 9) | -37.34 dB (ff_cold sample 7) | extraction |
 | offset | Residual differential output offset after calibration | <= 10 mV | 4.303 mV (ff_hot sample 12) | 3.145 mV (ff_cold sample 16) | extraction |
 | cal_cycles | Clock cycles from reset release to done | <= 64 cycles | 18 cycles (tt sample 1) | 18 cycles (tt sample 1) | extraction |
-| offset_pretrim | Differential output offset before calibration (reported) | reported | -4.259 .. 11.48 mV | -3.694 .. 13.9 mV | extraction |
+| offset_pretrim | Differential output offset before calibration (reported) | reported (stretch) | -4.259 .. 11.48 mV | -3.694 .. 13.9 mV | extraction |
 | power | Supply power, calibrated and idle | <= 14 mW | 4.361 mW (tt) | 4.358 mW (tt) | extraction |
 | noise | Input-referred noise current, from .noise (stretch goal) | <= 150 nA (stretch) | 126.4 nA (ff_hot) | 125.3 nA (ff_hot) | extraction |
 | tia_pm | Phase margin of the TIA's feedback loop | >= 45 deg | 96.22 deg (ff_cold) | 96.34 deg (ff_cold) | extraction |
@@ -107,14 +107,14 @@ junction: the triode wells' junction is estimated on the outputs.
 | flow_hold | sg13g2_stdcell flow: worst hold slack over its slow and fast corners | >= 0 ns | 0.1312 ns (tt) | 0.1312 ns (tt) | flow (OpenROAD, KLayout) |
 | flow_drc | sg13g2_stdcell flow: KLayout DRC violations of the routed logic | <= 0 | 0 (tt) | 0 (tt) | flow (OpenROAD, KLayout) |
 | pdn_idd | Supply current powered down (en low), the bench's bias current excluded | <= 1 uA | 0.05863 uA (tt) | 0.05627 uA (tt) | extraction |
-| pdn_idd_hot | Supply current powered down at the leakiest corner (reported) | reported | 1.633 uA | 1.611 uA | extraction |
+| pdn_idd_hot | Supply current powered down at the leakiest corner (reported) | reported (stretch) | 1.633 uA | 1.611 uA | extraction |
 | pdn_pd | Lowest pd level powered down, the dark current flowing: no junction on pd conducts | >= -10 mV | -0.5982 mV (ff_hot) | -0.6051 mV (ff_hot) | extraction |
 | pdn_parked | Differential output powered down, both outputs parked at one level | >= -1 and <= 1 mV | -0.008298 mV (ff_hot) | -0.008357 mV (ff_hot) | extraction |
 | wake | Time after en rises until every wake criterion holds (design review R23) | <= 50 us | 23.91 us (ss_cold) | 22.25 us (ss_cold) | extraction |
 | logic_gates_reset | Icarus reset test on the flow's routed netlist, with no unknown output: failures | <= 0 | 0 (tt) | 0 (tt) | routed netlist (Icarus) |
-| logic_area | Standard-cell area of the routed logic (reported) | reported | 3164 um2 | 3164 um2 | flow (OpenROAD, KLayout) |
-| logic_pdn | Supply current of the routed logic powered down, typical Liberty (reported) | reported | 0.2982 uA | 0.2982 uA | flow (OpenROAD, KLayout) |
-| logic_power | Power of the routed logic at 20 MHz, typical Liberty (reported) | reported | 43.56 uW | 43.56 uW | flow (OpenROAD, KLayout) |
+| logic_area | Standard-cell area of the routed logic (reported) | reported (stretch) | 3164 um2 | 3164 um2 | flow (OpenROAD, KLayout) |
+| logic_pdn | Supply current of the routed logic powered down, typical Liberty (reported) | reported (stretch) | 0.2982 uA | 0.2982 uA | flow (OpenROAD, KLayout) |
+| logic_power | Power of the routed logic at 20 MHz, typical Liberty (reported) | reported (stretch) | 43.56 uW | 43.56 uW | flow (OpenROAD, KLayout) |
 | vtune | Triode gate voltage from the replica servo, inside the servo's output range | >= 0.05 and <= 0.9 V | 0.1236 V (ss_cold sample 8) | 0.1276 V (ss_cold sample 3) | extraction |
 | triode_share | Triode branches' share of one side's AI gate conductance (with RB) | >= 0.5 (stretch) | 0.6444 (tt) | 0.6401 (tt) | extraction |
 | iml_ratio | M_L current over 3 x its bias-block replica's, held by the common-mode loop | >= 0.85 and <= 1.15 (stretch) | 1.005 (ff_hot) | 1.004 (ff_hot) | extraction |
@@ -122,7 +122,7 @@ junction: the triode wells' junction is estimated on the outputs.
 | dac_half | DAC half step at code 16, signed, in LSB of the central step | >= -0.65 and <= -0.35 LSB | -0.5218 LSB (ss_cold) | -0.5223 LSB (ss_cold) | extraction |
 | powerup_offset | Residual offset, settled, after power-up with en low, a reset while powered down, and the wake count | <= 10 mV | 1.2 mV (tt) | 1.234 mV (tt) | extraction |
 | powerup_done_held | done raised while en is low, after a reset met in power-down (design review R22): 1 if so | <= 0 | 0 (tt) | 0 (tt) | extraction |
-| linear_range | Differential output peak at 1 dB compression of a 1 ns photocurrent pulse (reported) | reported | 249.2 mV | 220.6 mV | extraction |
+| linear_range | Differential output peak at 1 dB compression of a 1 ns photocurrent pulse (reported) | reported (stretch) | 249.2 mV | 220.6 mV | extraction |
 | model_sweep | Calibrations on the model through d_cosim over 17 offsets: wrong final codes | <= 0 | 0 (tt) | 0 (tt) | model, logic by d_cosim |
 | cmp_sigma | Comparator input offset, sigma over the mismatch samples (design review R6 target) | <= 1 mV (stretch) | 0.6595 mV (tt, sigma of 10 samples) | 0.7847 mV (tt, sigma of 10 samples) | extraction |
 
