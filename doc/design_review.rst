@@ -2,8 +2,9 @@ Design review of jinpeak-rx
 ===========================
 
 The findings of the design review of the plan (R1-R11), of the second review of the plan (S1,
-S2), of the review of the first build (R12-R16), of the review of the revised plan (R17-R21)
-and of the review of the extension (R22-R26: every leaf drawn, power-down, a second channel).
+S2), of the review of the first build (R12-R16), of the review of the revised plan (R17-R21),
+of the review of the extension (R22-R26: every leaf drawn, power-down, a second channel) and of
+the start-up timing on the extracted channel (T1).
 Each row gives the failing case, its severity, the fix or the reason for none, and the bench,
 run or test that covers it. Benches are those of ``signoff/rx.toml`` and of each drawn leaf's
 configuration (``signoff/<leaf>.toml``); their figures are in the README's results and the
@@ -154,8 +155,8 @@ datasheet, each with its run.
      - high
      - en enters sar_cal through a two-flop synchroniser; while it is low and for a wake count
        of 1,024 cycles after it rises the search is held, done is low and the code holds; a
-       reset met meanwhile starts its search when the count ends. A start with en high skips
-       the count, so cal still reads 18 cycles (failures F21, F22).
+       reset met meanwhile starts its search when the count ends. A start with en high keeps
+       the count where it stands (0 in the simulator), so cal reads 18 cycles (failures F21, F22).
      - ``logic`` (Icarus cases: a reset with en low, en falling mid-search, a release 1 us
        after en rises; each checks done and the final code); ``powerup`` (rst_n pulsed while
        powered down, then wake: rows powerup_offset, powerup_done_held); ``cal`` (18 cycles);
@@ -193,3 +194,9 @@ datasheet, each with its run.
      - ``flow`` (row logic_pdn, from the routed netlist's activity while asleep); goal
        pdn_total_ua (rows pdn_idd plus logic_pdn <= 1 uA); ``logic`` (outputs and code held
        while asleep). No bench checks flop by flop that only the synchroniser toggles.
+   * - T1
+     - A release during the wake count broke cal_cycles; cmp's input delay (5 ns) understated
+       the comparator's.
+     - medium
+     - Release rule in the README and datasheet; cmp's -max 18 ns (failures F31, F32).
+     - ``flow`` (flow_setup); no bench times a release during the count

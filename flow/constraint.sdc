@@ -14,8 +14,9 @@ set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load 0.010 [all_outputs]
 set_max_fanout 8 [current_design]
 
-# the comparator's latch resolves after the falling clock edge and holds until the next one
-set_input_delay -clock clk -clock_fall -max 5.0 [get_ports cmp]
+# the comparator's latch resolves after the falling clock edge and holds until the next one.
+# -max covers its slowest decision, 16.9 ns after the fall at ss_hot with mismatch (failure F32).
+set_input_delay -clock clk -clock_fall -max 18.0 [get_ports cmp]
 set_input_delay -clock clk -clock_fall -min 0.5 [get_ports cmp]
 
 # rst_n is asynchronous and reaches only the synchroniser's reset pins, so its release is

@@ -33,15 +33,17 @@ sheet resistance.
 
 The pins, their ranges, the timing of the calibration and every figure with its source are in
 the datasheet (doc/datasheet.md). **Hold en low while vdd and ibias come up, and raise it once
-both are valid**; rst_n may be released at any time with clk running. While en is low every bias
-current is off, outp and outn are parked at vdd with no current path, pd stays near vss, the
-logic holds its code with its clock gated, and cmp_en and done are low. After en rises the logic
-waits a wake count of 1,024 clock cycles (51.2 us at 20 MHz) for the common-mode loop and the
-vtune servo to settle (the wake bench measures about 33 us at the typical corner), then runs the
-search that a reset asked for: done rises 18 cycles later and the code holds until the next
-reset. A reset with en high from the start (no power-down) skips the count: done rises on the
-18th rising clock edge after the release. Lowering en mid-search stops the search with done low;
-it resumes from its start after the next wake count.
+both are valid.** While en is low every bias current is off, outp and outn are parked at vdd with
+no current path, pd stays near vss, the logic holds its code with its clock gated, and cmp_en and
+done are low. After en rises the logic waits a wake count of 1,024 clock cycles (51.2 us at
+20 MHz) for the common-mode loop and the vtune servo to settle (row wake), then runs the search
+that a reset asked for. rst_n is released, with clk running, no sooner than the wake count (1,024
+cycles) after en rises; done then rises on the 18th rising clock edge (row cal_cycles). A release
+during the wake count is held until the count ends, so done rises 18 edges after the count's end,
+not within 64 edges of the release. A reset after en has stayed high for a whole wake count skips
+the count: done rises on the 18th rising clock edge after the release. The code holds until the
+next reset. Lowering en mid-search stops the search with done low; it resumes from its start
+after the next wake count.
 
 The Verilog-A model `model/rx_channel.va` (`make model` compiles it with OpenVAF) has the
 channel's pins, so a deck can include `model/rx_channel_model.spice` in place of
@@ -62,6 +64,7 @@ Schematic: every leaf on its schematic with the same route estimates, from `make
 Each figure is the worst over the row's corners and mismatch samples (signoff's fixed seeds),
 or the range for a reported row; the place is in parentheses. Source names what the extracted
 figure comes from (model: the Verilog-A model fitted from the extracted channel).
+Restated by doc/restate.py: rows flow_setup, flow_hold, flow_drc, logic_area, logic_pdn, logic_power, in both columns, from `signoff sim signoff/rx.toml flow, 2026-12-25, on c8333a1 with cmp's -max input delay at 18 ns`.
 
 | Row | Figure | Limit | Schematic | Extracted | Source |
 |---|---|---|---|---|---|
@@ -85,7 +88,7 @@ figure comes from (model: the Verilog-A model fitted from the extracted channel)
 | model_cal_cycles | `model_cal.done_cycles` cycles | <= 64 | 18 (tt) | 18 (tt) | model, logic by d_cosim |
 | model_cal_offset | `model_cal.residual_mv` mV | <= 10 | 1.212 (ff_cold) | 1.234 (ff_cold) | model, logic by d_cosim |
 | logic_reset | `logic.failures` | <= 0 | 0 (tt) | 0 (tt) | RTL (Icarus) |
-| flow_setup | `flow.setup_slack_ns` ns | >= 0 | 19.36 (tt) | 19.36 (tt) | flow (OpenROAD, KLayout) |
+| flow_setup | `flow.setup_slack_ns` ns | >= 0 | 6.359 (tt) | 6.359 (tt) | flow (OpenROAD, KLayout) |
 | flow_hold | `flow.hold_slack_ns` ns | >= 0 | 0.1312 (tt) | 0.1312 (tt) | flow (OpenROAD, KLayout) |
 | flow_drc | `flow.drc_violations` | <= 0 | 0 (tt) | 0 (tt) | flow (OpenROAD, KLayout) |
 | pdn_idd | `pdn.idd_ua` uA | <= 1 | 0.05863 (tt) | 0.05627 (tt) | extraction |
@@ -174,7 +177,9 @@ its schematic (build/signoff/rx_schematic, not a sign-off), and `make plots` the
 `build/venv/bin/python doc/results.py "EXTRACTED RUN" "SCHEMATIC RUN"` writes the results table
 above and `$PYTHON_EXE doc/datasheet.py "SIGN-OFF RUNS" "SCHEMATIC RUN"` the datasheet, both from
 the values of the sign-off runs in their default folders (build/signoff/rx and each leaf's) and
-of the schematic run, each named in the text.
+of the schematic run, each named in the text. `build/venv/bin/python doc/restate.py RUN "NAME"`
+restates the logic's rows in both from a later run of its benches alone, such as
+`signoff sim signoff/rx.toml flow --out RUN`, and names that run below each header.
 
 ## Where things are
 

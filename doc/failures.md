@@ -328,3 +328,39 @@ Each entry names the run that showed it. Runs are `signoff sim signoff/rx.toml B
   layout/offset_dac.tcl, PA's and PB's gates in layout/bias.tcl), and its build remakes that GDS.
   On a patched copy LVS still matches, the dac bench gives -1.02 LSB at ss_cold (row dac_half
   missed) and the bias bench gives vtune 9.4 mV at tt (the servo at its rail).
+
+## F31 — The documents allowed a reset release during the wake count within cal_cycles
+- Seen: the README (Use) and the datasheet (Timing) let rst_n be released at any time with clk
+  running and gave cal_cycles as 18 cycles from the release. In the power-up sequence they
+  describe, on the channel with every leaf extracted and the shipped sar_cal (vdd and the 50 uA
+  bias ramped from zero in 100 ns with en and rst_n low and clk running, then en raised and rst_n
+  released together), done rose 1,041 rising clock edges after the release at tt, ss_hot and
+  ss_cold, against the row's 64; with the release 100 cycles after en rose, 941. The search
+  itself ended right (code 15, residual 0.7 to 1.2 mV), and a release at least 1,024 cycles after
+  en rose gave done on the 18th edge. Both documents also said that a reset with en high from the
+  start skips the count; with en high from power-up the count is never loaded, so it starts at a
+  random value of at most 1,023, and in four-state simulation the RTL with en tied high and
+  rst_n pulsed had not raised done after 3,000 cycles. These runs come with the report of this
+  fault; they were not repeated for the fix.
+- Cause: the wake count of 1,024 cycles after en rises holds any search that a reset asks for
+  during it, as it must (the common-mode loop and the vtune servo take up to about 30 us to
+  settle). The cal bench starts from the operating point with en high and the count at zero, and
+  the logic test checks the count's length, not the cycles from the release, so neither met the
+  case.
+- Fix: the documents ask for the release no sooner than the wake count after en rises, say that
+  a release during the count is held until it ends (done 18 edges after the count's end, not
+  within 64 of the release), and skip the count only for a reset after en has stayed high for a
+  whole count. No circuit or logic change.
+
+## F32 — The logic's constraints took the comparator's decision as 5 ns after clk falls
+- Seen: flow/constraint.sdc gave cmp an input delay of at most 5.0 ns after the falling clock
+  edge, and the flow's setup slack of 19.36 ns rested on it. In the channel's calibration on the
+  extracted leaves, cmp changed 6.3 to 9.3 ns after the fall at tt, up to 14.1 ns at ff_hot and
+  16.9 ns at ss_hot with mismatch samples, the last bits (inputs a fraction of a step) slowest;
+  the crossing-corners record prints strongarm.t_decide_ns from 6.3 to 11.2 ns. Every search
+  still decided right, since the logic samples cmp 25 ns after the fall. The calibration figures
+  come with the report of this fault; those runs were not repeated for the fix.
+- Cause: the input delay was not checked against the comparator's measured decision delay.
+- Fix: -max 18.0 ns, 1.1 ns beyond the slowest decision. `signoff sim signoff/rx.toml flow
+  --corner tt` on c8333a1 with that change: setup slack 6.36 ns; hold slack (0.131 ns), DRC,
+  area, power and power-down current unchanged.
