@@ -95,6 +95,21 @@ def source(spec: dict) -> str:
     return SOURCE.get(spec["figure"].split(".")[0], "extraction")
 
 
+def rx_specs() -> list[dict]:
+    """The rows of signoff/rx.toml: the specification's, then the project's own."""
+    specs = tomllib.loads((ROOT / "signoff/rx.limits.toml").read_text())["spec"]
+    return specs + tomllib.loads((ROOT / "signoff/rx.toml").read_text()).get("spec", [])
+
+
+def readme_row(spec: dict, schematic: str, extracted: str) -> str:
+    fig = f"`{spec['figure']}` {spec.get('unit', '')}".rstrip()
+    return f"| {spec['name']} | {fig} | {limit_text(spec, units=False)} | {schematic} | {extracted} | {source(spec)} |"
+
+
+def sheet_row(spec: dict, schematic: str, extracted: str) -> str:
+    return f"| {spec['name']} | {spec['about']} | {limit_text(spec)} | {schematic} | {extracted} | {source(spec)} |"
+
+
 def outline(cell: str) -> tuple[float, float]:
     """Width and height of a drawn leaf in um, from its GDS's top cell (make layout)."""
     import klayout.db as db
@@ -119,8 +134,7 @@ def main(argv: list[str]) -> int:
     values = read_values(RUNS / "rx")
     schematic = read_values(RUNS / "rx_schematic")
     leaf_values = {cell: read_values(RUNS / cell) for cell in LEAVES}
-    specs = tomllib.loads((ROOT / "signoff/rx.limits.toml").read_text())["spec"]
-    specs += tomllib.loads((ROOT / "signoff/rx.toml").read_text()).get("spec", [])
+    specs = rx_specs()
     leaf_specs = {cell: tomllib.loads((ROOT / f"signoff/{cell}.limits.toml").read_text())["spec"] for cell in LEAVES}
     pending = [line.split()[0] for line in (ROOT / "signoff/pending").read_text().splitlines() if line.strip()]
 
@@ -203,7 +217,7 @@ def main(argv: list[str]) -> int:
         if got:
             sch = schematic.get(s["name"])
             sch_text = worst(s, sch) if sch else "not in the schematic run"
-            text.append(f"| {s['name']} | {s['about']} | {limit_text(s)} | {sch_text} | {worst(s, got)} | {source(s)} |")
+            text.append(sheet_row(s, sch_text, worst(s, got)))
         else:
             why = "on signoff/pending" if s["name"] in pending or f"rx:spec:{s['name']}" in pending else "not measured"
             text.append(f"| {s['name']} | {s['about']} | {limit_text(s)} | | {why} | |")

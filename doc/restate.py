@@ -7,9 +7,8 @@ column, since these benches read no netlist of the channel. A row whose figure t
 also quotes must not change: that takes a whole run and doc/datasheet.py."""
 import pathlib
 import sys
-import tomllib
 
-from datasheet import limit_text, read_values, source, worst
+from datasheet import read_values, readme_row, rx_specs, sheet_row, worst
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 README, DATASHEET = ROOT / "README.md", ROOT / "doc/datasheet.md"
@@ -51,9 +50,7 @@ def main(argv: list[str]) -> int:
         return 2
     run, name = pathlib.Path(argv[1]), argv[2]
     values = read_values(run)
-    specs = tomllib.loads((ROOT / "signoff/rx.limits.toml").read_text())["spec"]
-    specs += tomllib.loads((ROOT / "signoff/rx.toml").read_text()).get("spec", [])
-    rows = [s for s in specs if s["name"] in values]
+    rows = [s for s in rx_specs() if s["name"] in values]
     if not rows:
         sys.exit(f"restate: {run} holds no row of signoff/rx.toml")
     for s in rows:
@@ -61,14 +58,9 @@ def main(argv: list[str]) -> int:
             sys.exit(f"restate: row {s['name']} simulates the channel; regenerate from a whole run")
     readme, sheet = README.read_text(), DATASHEET.read_text()
     for s in rows:
-        got = values[s["name"]]
-        fig = f"`{s['figure']}` {s.get('unit', '')}".rstrip()
-        short = worst(s, got, units=False)
-        readme = replace_row(readme, s["name"], f"| {s['name']} | {fig} | {limit_text(s, units=False)} | {short} "
-                                                f"| {short} | {source(s)} |", "the README")
-        full = worst(s, got)
-        sheet = replace_row(sheet, s["name"], f"| {s['name']} | {s['about']} | {limit_text(s)} | {full} | {full} "
-                                              f"| {source(s)} |", "the datasheet")
+        short, full = worst(s, values[s["name"]], units=False), worst(s, values[s["name"]])
+        readme = replace_row(readme, s["name"], readme_row(s, short, short), "the README")
+        sheet = replace_row(sheet, s["name"], sheet_row(s, full, full), "the datasheet")
     listed = ", ".join(s["name"] for s in rows)
     sentence = f"{MARK}: rows {listed}, in both columns, from `{name}`."
     readme = note(readme, "Schematic: every leaf on its schematic", sentence, "the README")
